@@ -1,0 +1,63 @@
+* hold bench: adc_slice latch hold over 64 cycles
+
+* Inputs change 5 ns after the falling clock edge. Each group of eight
+* cycles toggles, repeats and sits within 0.5 mV of the sample's own trip
+* point, which a bisection finds first. The top tap is used, because the
+* losing comparator output dips lowest there.
+.param vcm=2.525 fclk=1e7 trip=0 big=0.125 near=0.5m
+.param tchange='0.5 / fclk + 10n'
+
+* supply and clock
+VDD vddd 0 {vdd}
+VCLK clk 0 PULSE(0 {vdd} 5n 0.3n 0.3n {0.5 / fclk - 0.3n} {1 / fclk})
+
+* input pattern, cycle index from the time
+BPATTERN pattern 0 V = 'trip + pick(floor((time + 1 / fclk - tchange) * fclk) - 8 * floor(floor((time + 1 / fclk - tchange) * fclk) / 8))'
+.func pick(m) '(m < 0.5) ? big : (m < 1.5) ? -big : (m < 2.5) ? near : (m < 3.5) ? -near : (m < 4.5) ? near : (m < 5.5) ? big : (m < 6.5) ? -near : -big'
+BVIN source_vin 0 V = 'vcm + v(pattern) / 2'
+BREF source_ref 0 V = 'vcm - v(pattern) / 2'
+RVIN source_vin vin 1k
+CVIN vin 0 1p
+RREF source_ref vref 1k
+CREF vref 0 1p
+
+XDUT vin vref clk t vddd 0 adc_slice
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+
+* find the trip point on the first cycle
+let low = -0.2
+let high = 0.2
+let step = 0
+while step < 12
+  let middle = (low + high) / 2
+  alterparam trip = $&middle
+  alterparam big = 0
+  alterparam near = 0
+  reset
+  tran 0.05n 50n
+  meas tran level find v(t) at=50n
+  meas tran supply find v(vddd) at=50n
+  if level > 0.5 * supply
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let trip_mv = 500 * (low + high)
+echo trip_mv = $&trip_mv
+
+* run the 64 cycles around it
+let centre = (low + high) / 2
+alterparam trip = $&centre
+alterparam big = 0.125
+alterparam near = 0.5m
+reset
+tran 0.1n 6.405u
+wrdata hold.txt v(clk) v(t) v(xdut.s) v(xdut.r) v(xdut.q) v(xdut.qb)
+.endc
+.end

@@ -1,0 +1,124 @@
+"""Hold bench figures"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(clk)", "v(t)", "v(xdut.s)", "v(xdut.r)", "v(xdut.q)", "v(xdut.qb)")
+
+# Droop is measured from this long after the falling clock edge, so that
+# the S and R edges have passed.
+DROOP_DELAY = 5e-9
+
+
+class HoldError(Exception):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HoldError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise HoldError(f"{path}: empty")
+
+    # check header
+    header = lines[0].split()
+    if tuple(header) != COLUMNS:
+        raise HoldError(f"{path}: columns {header}, expected {list(COLUMNS)}")
+
+    # parse rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise HoldError(f"{path}:{number}: {len(fields)} fields")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise HoldError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise HoldError(f"{path}: too few rows or a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise HoldError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return time[index + 1]
+
+
+def figures(waves, vdd):
+    time = waves["time"]
+    half = vdd / 2
+    rises = crossings(time, waves["v(clk)"], half, rising=True)
+    falls = crossings(time, waves["v(clk)"], half, rising=False)
+    if len(rises) == 0:
+        raise HoldError("the clock never rises")
+
+    # cycles start at each rising edge; the first evaluation opens the count
+    starts = list(rises)
+    ends = list(rises[1:]) + [time[-1]]
+    state = waves["v(xdut.qb)"] > waves["v(xdut.q)"]
+    both = (waves["v(xdut.s)"] > half) & (waves["v(xdut.r)"] > half)
+
+    flips = 0
+    droop = 0.0
+    both_high = 0
+    precharges = 0
+    for start, end in zip(starts, ends):
+        inside = (time >= start) & (time <= end)
+        if np.any(both & inside):
+            both_high += 1
+
+        # precharge part of the cycle
+        fall = falls[(falls > start) & (falls < end)]
+        if len(fall) == 0:
+            continue
+        precharges += 1
+        window = (time >= fall[0]) & (time <= end)
+        held = state[window]
+        flips += int(np.count_nonzero(held[1:] != held[:-1]))
+
+        # droop of both latch nodes
+        settled = (time >= fall[0] + DROOP_DELAY) & (time <= end)
+        if np.count_nonzero(settled) < 2:
+            continue
+        for node in ("v(xdut.q)", "v(xdut.qb)"):
+            values = waves[node][settled]
+            droop = max(droop, float(np.max(np.abs(values - values[0]))))
+    if precharges == 0:
+        raise HoldError("no precharge after the first evaluation")
+    return {
+        "cycles": len(starts),
+        "flips": flips,
+        "droop_mv": 1000 * droop,
+        "both_high": both_high,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[0]) if argv else folder / "hold.txt"
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = figures(load(path), vdd)
+    except (HoldError, KeyError, ValueError) as error:
+        print(f"hold: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

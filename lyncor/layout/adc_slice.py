@@ -1,0 +1,418 @@
+# adc_slice layout
+
+import sys
+import tomllib
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from primitives import (  # noqa: E402
+    ACTIV, DIGIBND, GATE_PAD_START, GATE_VIA_CENTER, METAL1, METAL1_WIDTH, METAL2, METAL2_SPACE, METAL2_WIDTH,
+    METAL3, METAL_MIN_AREA, NWELL, PSD, STRIP_INSET, THICKGATEOX, TRACK_GAP, VIA_PITCH, VIA_REACH, Mos, activ_width,
+    box, common_centroid_pair, extend_strip, gate_contact, label, metal2_riser, metal3_track, place_mos, snap,
+    stacked_via, strip_via, tap, via2, wire,
+)
+
+SIZES = Path(__file__).resolve().parents[1] / "design" / "adc_slice.toml"
+
+GAP = 0.3
+TRACK_PITCH = 0.5
+TRACK_CLEARANCE = 0.5
+JOIN_WIDTH = 0.2
+PMOS_VIA_HEIGHT = 0.25
+RAIL_OVERHANG = 0.02
+STACK_BRIDGE = 0.3
+PTAP_LENGTH = 0.5
+PTAP_PSD = 0.03
+NTAP_LENGTH = 1.0
+
+# Thick-oxide well and implant rules: NW.c1, NW.d1 and NW.e1 ask 0.62, pSD.j1 0.4.
+NWELL_ENCLOSURE = 0.62
+THICKGATEOX_MARGIN = 0.62
+NWELL_TO_NACTIV = 0.62
+PSD_TO_NGATE = 0.42
+PSD_MARGIN_X = 0.18
+PSD_MARGIN_Y = 0.4
+
+# The nBuLay that ntap1 draws reaches 0.24 past its Activ and must stay 0.5 from P+ Activ (NBL.f).
+NTAP_TO_PACTIV = 0.8
+
+MIRROR_NETS = {"out_vin": "out_ref", "drain_vin": "drain_ref", "S": "R", "Q": "QB", "stack_q": "stack_qb"}
+MIRROR_NETS.update({value: key for key, value in MIRROR_NETS.items()})
+MIRROR_NAMES = {"MXNV": "MXNR", "MPDV": "MPDR", "MXPV": "MXPR", "MPOV": "MPOR", "MSN": "MRN", "MSP": "MRP",
+                "MLQ1": "MLB1", "MLQ2": "MLB2", "MLPQ": "MLPB"}
+
+# NMOS below PMOS, drains on one Metal2 riser and gates joined in Metal1
+COLUMNS = [("MXNV", "MXPV"), ("MSN", "MSP"), ("MLQ1", "MLPQ"), ("MXNR", "MXPR"), ("MRN", "MRP"), ("MLB1", "MLPB"),
+           ("MBN1", "MBP1"), ("MBN2", "MBP2")]
+JOINED_GATES = [("MXNV", "MXPV"), ("MSN", "MSP"), ("MXNR", "MXPR"), ("MRN", "MRP"), ("MBN1", "MBP1"), ("MBN2", "MBP2")]
+LATCH_STACKS = [("MLQ1", "MLQ2", "stack_q"), ("MLB1", "MLB2", "stack_qb")]
+FEEDS = [("drain_vin", "MXNV", "MPDV"), ("drain_ref", "MXNR", "MPDR")]
+PRECHARGE_DRAINS = [("MPOV", "MXPV", "out_vin"), ("MPOR", "MXPR", "out_ref")]
+NMOS_ESCAPES = ["MTAIL", "MLQ1", "MLB1"] + [lower for lower, _ in JOINED_GATES]
+PMOS_ESCAPES = ["MPDV", "MPDR", "MPOV", "MPOR", "MLPQ", "MLPB"]
+
+
+def load_sizes():
+    with open(SIZES, "rb") as file:
+        return tomllib.load(file)
+
+
+def single(size, name):
+    if size["fingers"] != 1:
+        raise ValueError(f"{name} is drawn as one finger, but the sizes give {size['fingers']}")
+    return size["w"], size["l"]
+
+
+def anchored(layout, name, kind, size, gate, left, right, side, x, y=0.0):
+    """A device whose left or right strip lies at x."""
+    w, l = single(size, name)
+    width = activ_width(layout, kind, w, l)
+    origin = x - STRIP_INSET if side == "left" else x - width + STRIP_INSET
+    return Mos(name, kind, w, l, gate, left, right, snap(origin), y, width)
+
+
+def mirrored(device):
+    def net(name):
+        return MIRROR_NETS.get(name, name)
+    return Mos(MIRROR_NAMES[device.name], device.kind, device.w, device.l, net(device.gate), net(device.right),
+               net(device.left), snap(-device.x - device.width), device.y, device.width)
+
+
+def place_rows(layout, table, n_y):
+    """NMOS and PMOS rows: the comparator mirrored about x = 0, the buffer to the right."""
+    comparator = table["comparator"]
+
+    # comparator core
+    tail_w, tail_l = single(comparator["tail"], "MTAIL")
+    tail_width = activ_width(layout, "n", tail_w, tail_l)
+    tail = Mos("MTAIL", "n", tail_w, tail_l, "CLK", "VSSD", "tail", snap(-tail_width / 2), n_y, tail_width)
+    precharge_width = activ_width(layout, "p", *single(comparator["precharge"], "MPDV"))
+    feed_x = snap(min(tail.x - GAP - STRIP_INSET, -GAP / 2 + STRIP_INSET - precharge_width))
+    cross_n = anchored(layout, "MXNV", "n", comparator["cross_n"], "out_ref", "out_vin", "drain_vin", "right", feed_x, n_y)
+    precharge_d = anchored(layout, "MPDV", "p", comparator["precharge"], "CLK", "drain_vin", "VDDD", "left", feed_x)
+    cross_p = anchored(layout, "MXPV", "p", comparator["cross_p"], "out_ref", "VDDD", "out_vin", "right", cross_n.strip("left"))
+    if cross_p.right_edge > precharge_d.x - GAP:
+        raise ValueError("MXNV is too narrow to carry MXPV and MPDV above it")
+    precharge_o = anchored(layout, "MPOV", "p", comparator["precharge"], "CLK", "VDDD", "out_vin", "right",
+                           cross_p.x - GAP - STRIP_INSET)
+
+    # set inverter
+    skew_n, skew_p = table["skewed_inverter"]["n"], table["skewed_inverter"]["p"]
+    skew_n_width = activ_width(layout, "n", *single(skew_n, "MSN"))
+    skew_p_width = activ_width(layout, "p", *single(skew_p, "MSP"))
+    set_x = snap(min(precharge_o.x - GAP - skew_p_width, cross_n.x - GAP - skew_n_width) + STRIP_INSET)
+    set_n = anchored(layout, "MSN", "n", skew_n, "out_vin", "S", "VSSD", "left", set_x, n_y)
+    set_p = anchored(layout, "MSP", "p", skew_p, "out_vin", "S", "VDDD", "left", set_x)
+
+    # latch half
+    latch_n, latch_p = table["latch"]["n"], table["latch"]["p"]
+    latch_p_width = activ_width(layout, "p", *single(latch_p, "MLPQ"))
+    q_x = snap(min(set_p.x - GAP - latch_p_width + STRIP_INSET, set_n.x - GAP - STRIP_INSET))
+    upper = anchored(layout, "MLQ1", "n", latch_n, "S", "stack_q", "Q", "right", q_x, n_y)
+    pull_up = anchored(layout, "MLPQ", "p", latch_p, "QB", "Q", "VDDD", "left", q_x)
+    lower = anchored(layout, "MLQ2", "n", latch_n, "S", "VSSD", "stack_q", "right", upper.x - GAP - STRIP_INSET, n_y)
+
+    # mirror the V half
+    left_n = [cross_n, set_n, upper, lower]
+    left_p = [precharge_d, cross_p, precharge_o, set_p, pull_up]
+    n_row = [tail] + left_n + [mirrored(device) for device in left_n]
+    p_row = left_p + [mirrored(device) for device in left_p]
+
+    # output buffer
+    buffer = table["buffer"]
+    buffer_n_width = activ_width(layout, "n", *single(buffer["n"], "MBN1"))
+    buffer_p_width = activ_width(layout, "p", *single(buffer["p"], "MBP1"))
+    tb_x = snap(max(max(device.right_edge for device in n_row) + buffer_n_width,
+                    max(device.right_edge for device in p_row) + buffer_p_width) + GAP - STRIP_INSET)
+    t_x = snap(tb_x + GAP + max(buffer_n_width, buffer_p_width))
+    n_row += [anchored(layout, "MBN1", "n", buffer["n"], "QB", "VSSD", "TB", "right", tb_x, n_y),
+              anchored(layout, "MBN2", "n", buffer["n"], "TB", "VSSD", "T", "right", t_x, n_y)]
+    p_row += [anchored(layout, "MBP1", "p", buffer["p"], "QB", "VDDD", "TB", "right", tb_x),
+              anchored(layout, "MBP2", "p", buffer["p"], "TB", "VDDD", "T", "right", t_x)]
+    return n_row, p_row
+
+
+class Channel:
+    """Metal3 tracks between the rows, reached by Metal2 risers and gate escapes."""
+
+    def __init__(self):
+        self.risers = []
+        self.escapes = []
+
+    def riser(self, net, x):
+        self.risers.append((net, snap(x)))
+
+    def escape(self, device, direction):
+        self.escapes.append({"net": device.gate, "x": device.gate_x, "device": device, "direction": direction})
+
+    def clear_risers(self):
+        """Move each escape's via sideways until its Metal2 clears the risers of other nets."""
+        for escape in self.escapes:
+            for net, x in self.risers:
+                distance = escape["x"] - x
+                if net != escape["net"] and abs(distance) < VIA_PITCH:
+                    escape["x"] = snap(x + (VIA_PITCH + 0.005) * (1 if distance >= 0 else -1))
+            crowded = any(net != escape["net"] and abs(escape["x"] - x) < VIA_PITCH for net, x in self.risers)
+            if crowded or abs(escape["x"] - escape["device"].gate_x) > 0.1:
+                raise ValueError(f"the gate escape of {escape['device'].name} has no room beside its risers")
+
+    def assign(self):
+        """Pack one span per escaping net onto tracks, left edge first."""
+        escaping = {escape["net"] for escape in self.escapes}
+        self.spans = {}
+        for net, x in self.risers + [(escape["net"], escape["x"]) for escape in self.escapes]:
+            if net in escaping:
+                low, high = self.spans.get(net, (x, x))
+                self.spans[net] = (min(low, x), max(high, x))
+        ends = []
+        self.tracks = {}
+        for net, (low, high) in sorted(self.spans.items(), key=lambda item: item[1]):
+            index = next((index for index, end in enumerate(ends) if low - end >= TRACK_GAP), len(ends))
+            if index == len(ends):
+                ends.append(high)
+            ends[index] = high
+            self.tracks[net] = index
+        return len(ends)
+
+    def check_crossings(self, track_y):
+        """Escapes from the two rows in one column must meet their tracks without overlapping."""
+        ups = [escape for escape in self.escapes if escape["direction"] > 0]
+        downs = [escape for escape in self.escapes if escape["direction"] < 0]
+        for up in ups:
+            for down in downs:
+                close = abs(up["x"] - down["x"]) < VIA_PITCH
+                if close and up["net"] != down["net"] and track_y[up["net"]] >= track_y[down["net"]]:
+                    raise ValueError(f"the gate escapes of {up['device'].name} and {down['device'].name} cross")
+
+
+def pad_pieces(pair):
+    """The input row's stacked-via pads as vertical Metal2 pieces: (net, x, lowest via, highest via)."""
+    return [(net, x, y, y + METAL_MIN_AREA / METAL2_WIDTH - 2 * VIA_REACH) for net, x, y in pair.pads]
+
+
+def meets(first, second):
+    net, x, low, high = first
+    other, other_x, other_low, other_high = second
+    apart = max(other_low - high, low - other_high) - 2 * VIA_REACH
+    return net != other and abs(x - other_x) < VIA_PITCH and apart < METAL2_SPACE
+
+
+def feed_into_pair(top, pair, net, x, start_y, jog_y):
+    """Metal2 from start_y down to the net's track in the input row; returns its vertical pieces.
+
+    Where the straight way would meet another net's pad, the riser jogs in Metal3 above the
+    row to the nearest strip of its own net on the same side and drops from there.
+    """
+    track = pair.tracks[net]
+    straight = (net, x, track, start_y)
+    if not any(meets(straight, pad) for pad in pad_pieces(pair)):
+        metal2_riser(top, x, track, start_y)
+        near = [pad_x for pad_net, pad_x, pad_y in pair.pads if pad_net == net and abs(pad_x - x) < VIA_PITCH]
+        if near:
+            pad_top = track + METAL_MIN_AREA / METAL2_WIDTH - VIA_REACH
+            box(top, METAL2, min(x, near[0]) - METAL2_WIDTH / 2, track - VIA_REACH, max(x, near[0]) + METAL2_WIDTH / 2, pad_top)
+        else:
+            via2(top, x, track)
+        return [straight]
+    own = [pad_x for pad_net, pad_x, _ in pair.pads if pad_net == net and pad_x * x > 0]
+    strip_x = min(own, key=lambda pad_x: abs(pad_x - x))
+    metal2_riser(top, x, jog_y, start_y)
+    via2(top, x, jog_y)
+    metal3_track(top, jog_y, x, strip_x)
+    via2(top, strip_x, jog_y)
+    metal2_riser(top, strip_x, track, jog_y)
+    return [(net, x, jog_y, start_y), (net, strip_x, track, jog_y)]
+
+
+def check_metal2(pieces):
+    for index, piece in enumerate(pieces):
+        for other in pieces[index + 1:]:
+            if meets(piece, other):
+                raise ValueError(f"Metal2 of {piece[0]} at x = {piece[1]:.3f} meets {other[0]} at x = {other[1]:.3f}")
+
+
+def build(layout, top):
+    table = load_sizes()
+
+    # place the input pair
+    pair_size = table["comparator"]["input"]
+    pair_w = pair_size["w"] / pair_size["fingers"]
+    pair_nets = {"gate_a": "VIN", "gate_b": "VREF", "drain_a": "drain_vin", "drain_b": "drain_ref", "source": "tail",
+                 "dummy": "VSSD"}
+    pair = common_centroid_pair(top, "n", pair_w, pair_size["l"], pair_size["fingers"], ("MINV", "MINR"), pair_nets, 0.0, GAP)
+    print(f"adc_slice: input pair of {len(pair.devices) - 2} fingers and 2 dummies")
+
+    # place the NMOS and PMOS rows
+    ptap_y = snap(pair_w + PSD_TO_NGATE + PTAP_PSD)
+    n_y = snap(ptap_y + PTAP_LENGTH + PTAP_PSD + PSD_TO_NGATE)
+    n_row, p_row = place_rows(layout, table, n_y)
+    by_name = {device.name: device for device in n_row + p_row}
+    n_top = max(device.top for device in n_row)
+
+    # collect channel pins
+    channel = Channel()
+    for lower_name, upper_name in COLUMNS:
+        lower, upper = by_name[lower_name], by_name[upper_name]
+        net = ({lower.left, lower.right} & {upper.left, upper.right}).pop()
+        if abs(lower.strip_of(net) - upper.strip_of(net)) > 0.001:
+            raise ValueError(f"{lower_name} and {upper_name} are not aligned on {net}")
+        channel.riser(net, lower.strip_of(net))
+    for net, lower_name, _ in FEEDS:
+        channel.riser(net, by_name[lower_name].strip_of(net))
+    for name in NMOS_ESCAPES:
+        channel.escape(by_name[name], 1)
+    for name in PMOS_ESCAPES:
+        channel.escape(by_name[name], -1)
+    channel.clear_risers()
+    track_count = channel.assign()
+
+    # stack the channel tracks and the PMOS row
+    first_track = snap(n_top + GATE_VIA_CENTER + VIA_REACH + TRACK_CLEARANCE)
+    track_y = {net: snap(first_track + index * TRACK_PITCH) for net, index in channel.tracks.items()}
+    last_track = first_track + (track_count - 1) * TRACK_PITCH
+    p_y = snap(max(last_track + VIA_REACH + TRACK_CLEARANCE + GATE_VIA_CENTER, n_top + NWELL_TO_NACTIV + NWELL_ENCLOSURE))
+    for device in p_row:
+        device.y = p_y
+    channel.check_crossings(track_y)
+    print(f"adc_slice: {len(n_row)} NMOS and {len(p_row)} PMOS around {track_count} channel tracks")
+
+    # draw the rows
+    for device in n_row + p_row:
+        place_mos(top, device)
+
+    # route gate escapes
+    escapes = {escape["device"].name: escape for escape in channel.escapes}
+    for device in n_row + p_row:
+        direction = 1 if device.kind == "n" else -1
+        escape = escapes.get(device.name)
+        if escape:
+            x, via_y = gate_contact(top, device, direction, escape["x"])
+            metal2_riser(top, x, via_y, track_y[device.gate])
+            via2(top, x, track_y[device.gate])
+        else:
+            gate_contact(top, device, direction, via=False)
+    for net, (low, high) in channel.spans.items():
+        metal3_track(top, track_y[net], low, high)
+
+    # join column gates
+    middle = snap((n_top + p_y) / 2)
+    for lower_name, upper_name in JOINED_GATES:
+        lower, upper = by_name[lower_name], by_name[upper_name]
+        wire(top, METAL1, lower.gate_x, lower.top + GATE_PAD_START + JOIN_WIDTH / 2, lower.gate_x, middle, JOIN_WIDTH)
+        wire(top, METAL1, lower.gate_x, middle, upper.gate_x, middle, JOIN_WIDTH)
+        wire(top, METAL1, upper.gate_x, middle, upper.gate_x, upper.y - GATE_PAD_START - JOIN_WIDTH / 2, JOIN_WIDTH)
+    for upper_name, lower_name, _ in LATCH_STACKS:
+        stack = (by_name[upper_name], by_name[lower_name])
+        level = max(device.top for device in stack) + GATE_PAD_START + JOIN_WIDTH / 2
+        wire(top, METAL1, stack[0].gate_x, level, stack[1].gate_x, level, JOIN_WIDTH)
+        for device in stack:
+            wire(top, METAL1, device.gate_x, device.top + GATE_PAD_START + JOIN_WIDTH / 2, device.gate_x, level, JOIN_WIDTH)
+
+    # join column drains
+    for lower_name, upper_name in COLUMNS:
+        lower, upper = by_name[lower_name], by_name[upper_name]
+        net = ({lower.left, lower.right} & {upper.left, upper.right}).pop()
+        x = strip_via(top, lower, net, lower.top - VIA_REACH)
+        strip_via(top, upper, net, upper.y + PMOS_VIA_HEIGHT)
+        metal2_riser(top, x, lower.top - VIA_REACH, upper.y + PMOS_VIA_HEIGHT)
+        if net in track_y:
+            via2(top, x, track_y[net])
+
+    # feed the comparator from the input pair
+    jog_y = {"tail": ptap_y, "drain_vin": ptap_y + PTAP_LENGTH, "drain_ref": ptap_y + PTAP_LENGTH}
+    pieces = pad_pieces(pair)
+    for net, lower_name, upper_name in FEEDS:
+        lower, upper = by_name[lower_name], by_name[upper_name]
+        x = strip_via(top, lower, net, lower.top - VIA_REACH)
+        strip_via(top, upper, net, upper.y + PMOS_VIA_HEIGHT)
+        pieces += feed_into_pair(top, pair, net, x, upper.y + PMOS_VIA_HEIGHT, jog_y[net])
+    tail = by_name["MTAIL"]
+    tail_x = strip_via(top, tail, "tail", tail.y + VIA_REACH)
+    pieces += feed_into_pair(top, pair, "tail", tail_x, tail.y + VIA_REACH, jog_y["tail"])
+    check_metal2(pieces)
+
+    # tie precharge drains over the PMOS row
+    via_y = p_y + PMOS_VIA_HEIGHT
+    for name, partner, net in PRECHARGE_DRAINS:
+        x, column_x = by_name[name].strip_of(net), by_name[partner].strip_of(net)
+        stacked_via(top, x, via_y)
+        via2(top, column_x, via_y)
+        metal3_track(top, via_y, x, column_x)
+
+    # bridge the latch stacks
+    for upper_name, lower_name, net in LATCH_STACKS:
+        xs = sorted((by_name[upper_name].strip_of(net), by_name[lower_name].strip_of(net)))
+        box(top, METAL1, xs[0] - METAL1_WIDTH / 2, n_y, xs[1] + METAL1_WIDTH / 2, n_y + STACK_BRIDGE)
+
+    # tie the substrate to VSSD
+    n_devices = pair.devices + n_row
+    n_left = min(device.x for device in n_devices) - GAP
+    n_right = max(device.right_edge for device in n_devices) + GAP
+    tap(top, "p", n_left, ptap_y, n_right - n_left, PTAP_LENGTH)
+    box(top, METAL1, n_left, ptap_y - RAIL_OVERHANG, n_right, ptap_y + PTAP_LENGTH + RAIL_OVERHANG)
+    vssd_y = ptap_y + PTAP_LENGTH / 2
+    for device in n_devices:
+        for side, net in device.sides():
+            if net == "VSSD":
+                extend_strip(top, device, side, vssd_y)
+
+    # tie the NWell to VDDD
+    p_top = max(device.top for device in p_row)
+    ntap_y = snap(p_top + NTAP_TO_PACTIV)
+    p_left = min(device.x for device in p_row)
+    p_right = max(device.right_edge for device in p_row)
+    tap(top, "n", p_left, ntap_y, p_right - p_left, NTAP_LENGTH)
+    box(top, METAL1, p_left, ntap_y, p_right, ntap_y + NTAP_LENGTH)
+    vddd_y = ntap_y + NTAP_LENGTH / 2
+    for device in p_row:
+        for side, net in device.sides():
+            if net == "VDDD":
+                extend_strip(top, device, side, vddd_y)
+
+    # cover the PMOS in NWell and pSD
+    box(top, NWELL, p_left - NWELL_ENCLOSURE, p_y - NWELL_ENCLOSURE, p_right + NWELL_ENCLOSURE,
+        ntap_y + NTAP_LENGTH + NWELL_ENCLOSURE)
+    box(top, PSD, p_left - PSD_MARGIN_X, p_y - PSD_MARGIN_Y, p_right + PSD_MARGIN_X, p_top + PSD_MARGIN_Y)
+
+    # Cover the whole cell, ties included, in thick oxide: boxes per device would leave gaps under TGO.e's 0.86 um.
+    activ = pya.Region(top.begin_shapes_rec(layout.layer(*ACTIV))).bbox().to_dtype(layout.dbu)
+    box(top, THICKGATEOX, activ.left - THICKGATEOX_MARGIN, activ.bottom - THICKGATEOX_MARGIN,
+        activ.right + THICKGATEOX_MARGIN, activ.top + THICKGATEOX_MARGIN)
+
+    # label ports
+    label(top, METAL2, "VIN", 0.0, pair.gate_buses["VIN"])
+    label(top, METAL2, "VREF", 0.0, pair.gate_buses["VREF"])
+    label(top, METAL3, "CLK", 0.0, track_y["CLK"])
+    label(top, METAL2, "T", by_name["MBN2"].strip_of("T"), middle)
+    label(top, METAL1, "VSSD", 0.0, vssd_y)
+    label(top, METAL1, "VDDD", 0.0, vddd_y)
+
+
+def main():
+    output = globals().get("output") or "build/gds/adc_slice.gds"
+    boxed = str(globals().get("boxed") or "0") not in ("0", "false")
+    name = "adc_slice_boxed" if boxed else "adc_slice"
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(name)
+    build(layout, top)
+
+    # flatten into one cell
+    top.flatten(-1, True)
+    for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
+        layout.delete_cell(index)
+    extent = top.dbbox()
+    if boxed:
+        box(top, DIGIBND, extent.left, extent.bottom, extent.right, extent.top)
+
+    # write the GDS
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(output)
+    print(f"adc_slice: wrote {name}, {extent.width():.2f} x {extent.height():.2f} um, to {output}")
+
+
+main()

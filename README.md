@@ -1,0 +1,81 @@
+# Lyncor flash ADC
+
+Lyncor is a 4-bit flash ADC for a die-temperature monitor, drawn on IHP SG13G2
+with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). It works from -40 °C to
+125 °C with VDD between 3.0 V and 3.6 V. Every layout and netlist is generated
+from the Python sources here, and every block is judged on its extracted
+netlist by `signoff run`.
+
+The first block is the comparator slice, adc_slice. It contains a StrongARM
+comparator, two skewed inverters, the six-transistor stacked S-R latch and an
+output inverter pair. doc/comparator.md gives its sizing and its figures.
+
+## Set-up and use
+
+On a fresh machine, two commands do all of the work:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist, then runs `signoff run` on each configuration |
+| `make test` | runs the unit tests |
+
+`bash .ci/run` installs the Python packages in requirements.txt (and the
+Debian package `time` where /usr/bin/time is missing), runs both commands,
+prints the open items of signoff/pending, the core count and the CPU-minutes
+of each sign-off run.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
+| KLayout with the SG13_dev PCells | the layout generators, run as `klayout -zz -r` |
+| ngspice with the kit's OSDI models | the benches and the unit tests that simulate |
+| Python 3.11 with numpy, scipy, jinja2, pytest | netlist writer, post scripts, studies, tests |
+
+`signoff` is a tool that the project needs. A block is signed off only when
+the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN means that every
+failing item is still listed in signoff/pending.
+
+Note that `klayout -zz` runs the system Python 3.13, not the Python 3.11 of
+`python3`, and that Python has no jinja2. The layout generators in
+lyncor/layout/ therefore use only the standard library and pya, and the
+netlists are written by `python3` from the jinja2 templates. Both read the
+same sizes from lyncor/design/CELL.toml. KLayout finds the PCells through
+KLAYOUT_PATH, which the Makefile sets to the kit's libs.tech/klayout.
+
+The Makefile sets OMP_NUM_THREADS=1, so that every ngspice run uses one
+thread while the runs go in parallel.
+
+## Sign-off configurations
+
+| Configuration | File | Cells |
+|---|---|---|
+| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed |
+
+The locked specification is copied into signoff/ unchanged (the files
+*.limits.toml). The flash_adc configuration is named flash_adc-$mc and
+includes flash_adc.limits.toml and flash_adc-$mc.limits.toml. With mc = short
+(the default) the full-ADC Monte Carlo rows run 2 samples; `make MC=full`
+runs the 40 of a release.
+
+adc_slice_boxed is adc_slice under a GDS 16/0 box, as it sits in the digital
+half of the ADC, so that the kit's DigiBnd rules are checked on it too.
+
+signoff/pending lists every row that is not met yet and every part that is
+not built yet (rows starting with unbuilt:). A row is dropped once its item
+passes.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| lyncor/design/ | one TOML file of sizes per cell; study/ holds the sizings tried |
+| lyncor/layout/ | KLayout generators |
+| lyncor/netlist/ | jinja2 templates and the netlist writer |
+| lyncor/analysis/ | post scripts and studies |
+| benches/ | ngspice decks |
+| signoff/ | configurations, locked copies and pending |
+| tests/ | unit tests; cases/ holds inputs written here, faults/ the deliberate test bugs |
+| doc/ | design notes and the design review table |
+| build/ | everything generated (not committed) |
