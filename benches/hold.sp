@@ -39,8 +39,9 @@ while step < 12
   alterparam near = 0
   reset
   tran 0.05n 50n
-  meas tran level find v(t) at=50n
-  meas tran supply find v(vddd) at=50n
+  let last = length(time) - 1
+  let level = v(t)[last]
+  let supply = v(vddd)[last]
   if level > 0.5 * supply
     let high = middle
   else

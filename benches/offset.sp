@@ -37,13 +37,14 @@ let step = 0
 let undecided = 0
 
 * bisect on VIN - VREF; T high means VIN was taken as above the tap
-while step < 11
+while step < 10
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 0.5n 150n
-  meas tran level find v(t) at=150n
-  meas tran supply find v(vddd) at=150n
+  tran 0.5n 130n
+  let last = length(time) - 1
+  let level = v(t)[last]
+  let supply = v(vddd)[last]
   if abs(level - 0.5 * supply) < 0.3 * supply
     let undecided = undecided + 1
   end

@@ -1,29 +1,14 @@
-"""Shared test fixtures"""
-import os
-import shutil
-import subprocess
+"""Shared test helpers"""
 from pathlib import Path
 
-import pytest
+from lyncor.analysis.offset_study import KIT, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def run_ngspice(deck_text, folder, name="run.sp", timeout=600):
-    """Run one ngspice deck in folder with the kit's OSDI models, return stdout."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = Path(folder)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = folder / name
-    deck.write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-        capture_output=True, text=True, timeout=timeout,
-    )
-    return result.stdout + result.stderr
+def run_ngspice(deck_text, folder):
+    """Run one ngspice deck in a new folder with the kit's OSDI models, return its output."""
+    return run_deck(deck_text, Path(folder))
 
 
 def figure(output, name):

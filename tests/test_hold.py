@@ -91,9 +91,22 @@ def test_droop_takes_the_largest(order):
 @pytest.mark.parametrize("node", ["v(xdut.q)", "v(xdut.qb)"])
 def test_droop_on_either_node(node):
     w = waves()
-    window = between(w, 160e-9, 205e-9)
+    window = between(w, 170e-9, 205e-9)
     w[node][window] -= 2e-3 if node == "v(xdut.qb)" else -2e-3
     assert hold.figures(w, VDD)["droop_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_clock_feedthrough_is_not_droop():
+    w = waves()
+    # Q kicked up from the sample where CLK has risen for cycle 2
+    w["v(xdut.q)"][between(w, 205e-9, 206e-9)] = 0.4
+    assert hold.figures(w, VDD)["droop_mv"] == 0.0
+
+
+def test_kick_just_before_the_edge_is_droop():
+    w = waves()
+    w["v(xdut.q)"][between(w, 203e-9, 205e-9)] = 0.4
+    assert hold.figures(w, VDD)["droop_mv"] == pytest.approx(400.0)
 
 
 def test_no_clock_fails():

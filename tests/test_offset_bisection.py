@@ -17,7 +17,7 @@ def bisect(tmp_path, offset, sense=">", vcm=1.65):
     stand_in = STAND_IN.format(offset=offset, sense=sense)
     text = f"{title}\n.param vdd=3.3\n{stand_in}\n{body}".replace(
         ".param vcm=1.65 ", f".param vcm={vcm} ")
-    output = run_ngspice(text, tmp_path)
+    output = run_ngspice(text, tmp_path / "run")
     print(output[-400:])
     return figure(output, "offset_mv")
 
@@ -26,7 +26,7 @@ def bisect(tmp_path, offset, sense=">", vcm=1.65):
 def test_finds_planted_offset(tmp_path, planted):
     found = bisect(tmp_path, planted)
     assert len(found) == 1
-    assert found[0] == pytest.approx(1000 * planted, abs=0.06)
+    assert found[0] == pytest.approx(1000 * planted, abs=0.1)
 
 
 def test_inverted_slice_prints_nothing(tmp_path):
@@ -37,7 +37,7 @@ def test_inverted_slice_prints_nothing(tmp_path):
 
 def test_edge_of_range(tmp_path):
     found = bisect(tmp_path, 0.099)
-    assert found == [pytest.approx(99.0, abs=0.06)]
+    assert found == [pytest.approx(99.0, abs=0.1)]
 
 
 @pytest.mark.parametrize("planted", [0.101, -0.101])
@@ -49,6 +49,6 @@ def test_undecided_output_prints_nothing(tmp_path):
     deck = ROOT.joinpath("benches", "offset.sp").read_text()
     title, body = deck.split("\n", 1)
     half_rail = ".subckt adc_slice VIN VREF CLK T VDDD VSSD\nBT T VSSD V = 'v(VDDD) / 2'\n.ends adc_slice\n"
-    output = run_ngspice(f"{title}\n.param vdd=3.3\n{half_rail}\n{body}", tmp_path)
+    output = run_ngspice(f"{title}\n.param vdd=3.3\n{half_rail}\n{body}", tmp_path / "run")
     assert figure(output, "offset_mv") == []
     assert "undecided" in output

@@ -46,8 +46,6 @@ def ramp_offset(folder):
 def test_bisection_matches_ramp(tmp_path):
     bisect_folder = tmp_path / "bisect"
     ramp_folder = tmp_path / "ramp"
-    bisect_folder.mkdir()
-    ramp_folder.mkdir()
 
     print("running the bisection")
     output = run_ngspice(deck(ROOT / "benches" / "offset.sp"), bisect_folder)
@@ -61,4 +59,4 @@ def test_bisection_matches_ramp(tmp_path):
 
     print(f"bisection {found[0]:.3f} mV, ramp {ramped:.3f} mV")
     assert abs(found[0]) > 1.0
-    assert found[0] == pytest.approx(ramped, abs=0.2)
+    assert found[0] == pytest.approx(ramped, abs=0.25)

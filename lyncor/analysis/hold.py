@@ -11,6 +11,10 @@ COLUMNS = ("time", "v(clk)", "v(t)", "v(xdut.s)", "v(xdut.r)", "v(xdut.q)", "v(x
 # the S and R edges have passed.
 DROOP_DELAY = 5e-9
 
+# Precharge ends where CLK starts to rise, at this fraction of VDD, so that
+# the next evaluation's clock feedthrough is not taken for droop.
+CLOCK_LOW = 0.1
+
 
 class HoldError(Exception):
     pass
@@ -61,12 +65,13 @@ def figures(waves, vdd):
     half = vdd / 2
     rises = crossings(time, waves["v(clk)"], half, rising=True)
     falls = crossings(time, waves["v(clk)"], half, rising=False)
+    starts_rising = crossings(time, waves["v(clk)"], CLOCK_LOW * vdd, rising=True)
     if len(rises) == 0:
         raise HoldError("the clock never rises")
 
     # cycles start at each rising edge; the first evaluation opens the count
     starts = list(rises)
-    ends = list(rises[1:]) + [time[-1]]
+    ends = list(rises[1:]) + [time[-1] + 1]
     state = waves["v(xdut.qb)"] > waves["v(xdut.q)"]
     both = (waves["v(xdut.s)"] > half) & (waves["v(xdut.r)"] > half)
 
@@ -75,7 +80,7 @@ def figures(waves, vdd):
     both_high = 0
     precharges = 0
     for start, end in zip(starts, ends):
-        inside = (time >= start) & (time <= end)
+        inside = (time >= start) & (time < end)
         if np.any(both & inside):
             both_high += 1
 
@@ -84,12 +89,14 @@ def figures(waves, vdd):
         if len(fall) == 0:
             continue
         precharges += 1
-        window = (time >= fall[0]) & (time <= end)
+        next_rise = starts_rising[starts_rising > fall[0]]
+        stop = next_rise[0] if len(next_rise) else end
+        window = (time >= fall[0]) & (time < stop)
         held = state[window]
         flips += int(np.count_nonzero(held[1:] != held[:-1]))
 
         # droop of both latch nodes
-        settled = (time >= fall[0] + DROOP_DELAY) & (time <= end)
+        settled = (time >= fall[0] + DROOP_DELAY) & (time < stop)
         if np.count_nonzero(settled) < 2:
             continue
         for node in ("v(xdut.q)", "v(xdut.qb)"):

@@ -1,7 +1,6 @@
 """Schematic offset Monte Carlo of adc_slice"""
 import argparse
 import os
-import shutil
 import statistics
 import subprocess
 import sys
@@ -35,18 +34,32 @@ def deck(netlist, corner, vcm, seed):
     return f"{title}\n{header}\n{netlist}\n{head}.param vcm={vcm}\n.end{end}"
 
 
-def run(text, folder):
+def run_deck(text, folder):
     folder.mkdir(parents=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
     (folder / "run.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=600)
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == "offset_mv":
-            return float(value)
-    return None
+    return result.stdout
+
+
+def printed(output, figure):
+    """The one value printed as 'figure = number', or None."""
+    values = []
+    for line in output.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() == figure:
+            try:
+                values.append(float(value))
+            except ValueError:
+                return None
+    return values[0] if len(values) == 1 else None
+
+
+def run(text, folder):
+    return printed(run_deck(text, folder), "offset_mv")
 
 
 def main(argv=None):

@@ -1,0 +1,158 @@
+Design review table
+===================
+
+The review of the plan found eight serious cases (R1 to R8) and eleven minor
+ones. Each row below names the failing case, its severity, the fix or the
+reason for none, and the test or sign-off run that covers it. A row whose test
+belongs to a block that is not built yet says so. Every open row has a line in
+signoff/pending.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Offset rows at vcm = 2.525 V with the first sizing (input 4/1, latch
+       pairs 1/0.45 and 1/0.4), where the input pair has little gain.
+     - serious
+     - Input pair 16/1 in four fingers, cross-coupled NMOS 2/0.9, PMOS 1/0.4.
+       doc/comparator.md holds the schematic Monte Carlo table of each sizing
+       tried at the three common modes.
+     - Rows offset_sigma and offset_3sigma, 40 samples at each corner and at
+       0.775, 1.65 and 2.525 V, on the extracted slice.
+   * - R2
+     - Kickback on VIN, which feeds fifteen gates while each tap feeds one.
+     - serious
+     - The offset bench drives VIN and the tap through the impedances that
+       they see in the ADC, and decides on the second evaluation, so that the
+       first kick leaves the same residue as in a running ADC. The VIN
+       reservoir and the kickback bench come with the ladder and the ADC top.
+     - Offset rows for the slice. Row vin_error and the ramp rows are pending
+       until the ADC top exists.
+   * - R3
+     - CI time with the ramp at three corners, Monte Carlo and the DNL faults.
+     - serious
+     - CI prints the core count and the CPU-minutes of each sign-off run. The
+       CI form of the ramp and the timing of one extracted ramp come with the
+       ADC top.
+     - .ci/run output. The ramp part is pending with the ADC top.
+   * - R4
+     - PTAT span and range with a gain of 27.
+     - serious
+     - Gain from the simulated slope of the core, output referred to VREFN,
+       PMOS amplifier input, mismatch budget in the sizing script.
+     - Rows span, range and range_mc of temp_sensor, pending until the front
+       end is built.
+   * - R5
+     - The behavioural model check could not see a one-code error.
+     - serious
+     - The counting rule of model_match compares VIN with the transition
+       between the two codes.
+     - Row model_match, pending until the Verilog model and the ramp post
+       script exist.
+   * - R6
+     - Two grounds on one substrate are extracted as one net.
+     - serious
+     - The digital half lies under a GDS 16/0 box. adc_slice_boxed is the
+       slice under that box, and passes the kit's DRC with its DigiBnd rules,
+       LVS and extraction. The substrate test cell comes with the guard rings.
+     - drc, lvs and pex of adc_slice_boxed in flash_adc. The substrate_test
+       cell is pending.
+   * - R7
+     - A miss in samples 3 to 40 only, and a locked file that did not match its
+       configuration's name.
+     - serious
+     - The configuration is named flash_adc-$mc and includes
+       flash_adc-$mc.limits.toml, so the lock check fails where the include is
+       dropped.
+     - The lock check of every run.
+   * - R8
+     - Latch trip measured from the power-up state Q = QB = high.
+     - serious
+     - The hold bench counts flips, droop and both_high only from the first
+       rising clock edge. The trip bench with its R pulse and precondition
+       comes with the latch comparison.
+     - tests/test_hold.py (test_power_up_state_is_not_counted), rows hold and
+       hold_mc. Row trip_order is pending until the latch variants exist.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The ramp put a sample on every ideal transition.
+     - Half-step phase in the ramp.
+     - Ramp bench, pending with the ADC top.
+   * - H15 used an undefined C16.
+     - C16 is tied low.
+     - Back end, pending.
+   * - The sense of S, R, Q and QB was reversed and the chain unstated.
+     - VIN above the tap makes out_vin fall, its inverter drives S high, S
+       pulls Q low and T follows QB through two inverters, as the netlist
+       template names them.
+     - The bisection of benches/offset.sp takes T high as VIN above the tap,
+       and tests/test_offset_ramp.py shows T rising once on a rising VIN ramp.
+   * - An inverter trip near VDD/4 is too close to VT at ss_cold.
+     - Skewed inverters of NMOS 2/0.45 and PMOS 0.5/0.6, with a trip of
+       0.95 V at each corner.
+     - ``python3 -m lyncor.analysis.inverter_trip``, recorded in
+       doc/comparator.md.
+   * - Histogram DNL resolution is ±2/H LSB.
+     - Budget corrected in the plan.
+     - Ramp bench, pending.
+   * - both_high was printed but gated nothing.
+     - Own row both_high, at most 0.
+     - Row both_high in flash_adc.
+   * - The slowest ladder mode was misquoted.
+     - Basis corrected in the plan.
+     - Kickback bench, pending.
+   * - The lowest tap decides late at ss_cold with extracted load.
+     - The wider input pair of R1.
+     - Row t_valid, pending with the ADC top.
+   * - A one-point trim must correct offset only.
+     - Stated in the front end's plan.
+     - Row trim_error, pending with the front end.
+   * - The run count omitted idd_mc and the offset fault.
+     - Counted in the CI budget.
+     - CPU-minutes printed by .ci/run.
+   * - The hidden-open check splits the substrate only on 60/0.
+     - Part of the substrate test cell.
+     - substrate_test, pending.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - A centroid check that groups gate regions by gate net cannot see a
+       misplaced device of a pair with common gates (the PTAT core, every
+       mirror), and a distance from one axis misses a quad drawn AA over BB.
+     - The centroid check must group gate regions by transistor, with the
+       drain and source nets as well as the gate, and measure each centroid's
+       distance from the common centre in x and in y.
+     - Not built yet. The centroid check is listed as unbuilt:check:centroid.
+   * - D has no output register, so nothing bounds how soon after a rising
+       edge the code starts to change.
+     - The shortest time from a rising CLK edge to the first change of D,
+       at every corner and with full-scale steps, is to be given as a hold
+       time in the datasheet and the Verilog model.
+     - Not built yet. It belongs to the ramp bench and the hand-over views,
+       listed as unbuilt:flash_adc:top and unbuilt:views:verilog.
