@@ -9,10 +9,10 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from primitives import (  # noqa: E402
-    ACTIV, DIGIBND, GATE_PAD_START, GATE_VIA_CENTER, METAL1, METAL1_WIDTH, METAL2, METAL2_SPACE, METAL2_WIDTH,
-    METAL3, METAL_MIN_AREA, NWELL, PSD, STRIP_INSET, THICKGATEOX, TRACK_GAP, VIA_PITCH, VIA_REACH, Mos, activ_width,
+    ACTIV, DIGIBND, GATE_PAD_START, GATE_VIA_CENTER, METAL1, METAL1_SPACE, METAL1_WIDTH, METAL2, METAL2_WIDTH,
+    METAL3, NWELL, PSD, STRIP_INSET, THICKGATEOX, TRACK_GAP, VIA_METAL1_HALF, VIA_PITCH, VIA_REACH, Mos, activ_width,
     box, common_centroid_pair, extend_strip, gate_contact, label, metal2_riser, metal3_track, place_mos, snap,
-    stacked_via, strip_via, tap, via2, wire,
+    stacked_via, strip_via, tap, via1, via2, wire,
 )
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "adc_slice.toml"
@@ -51,8 +51,26 @@ JOINED_GATES = [("MXNV", "MXPV"), ("MSN", "MSP"), ("MXNR", "MXPR"), ("MRN", "MRP
 LATCH_STACKS = [("MLQ1", "MLQ2", "stack_q"), ("MLB1", "MLB2", "stack_qb")]
 FEEDS = [("drain_vin", "MXNV", "MPDV"), ("drain_ref", "MXNR", "MPDR")]
 PRECHARGE_DRAINS = [("MPOV", "MXPV", "out_vin"), ("MPOR", "MXPR", "out_ref")]
-NMOS_ESCAPES = ["MTAIL", "MLQ1", "MLB1"] + [lower for lower, _ in JOINED_GATES]
-PMOS_ESCAPES = ["MPDV", "MPDR", "MPOV", "MPOR", "MLPQ", "MLPB"]
+PMOS_ESCAPES = ["MPDV", "MPDR", "MPOV", "MPOR"]
+LATCH_ESCAPES = ["MLPQ", "MLPB", "MBP1"]
+NMOS_ESCAPES = ["MTAIL", "MLQ1", "MLB1"] + [lower for lower, upper in JOINED_GATES if upper not in LATCH_ESCAPES]
+
+# Channel segments from the NMOS row up: track, net and the devices whose pins it joins. Each
+# cross-coupled output has one track for its own half, shared in height with its mirror, and one
+# across the middle; CLK runs below and above the two middle tracks so that they see alike.
+# Every escape climbs as far as its mirror's, which keeps the pair of them equally long.
+CHANNEL_SEGMENTS = [
+    (0, "out_vin", ("MSN", "MXNV")), (0, "out_ref", ("MRN", "MXNR")), (0, "TB", ("MBN1", "MBN2")),
+    (1, "S", ("MSN", "MLQ1")), (1, "R", ("MRN", "MLB1")), (1, "CLK", ("MTAIL",)),
+    (2, "out_vin", ("MXNV", "MXNR")),
+    (3, "out_ref", ("MXNR", "MXNV")),
+    (4, "CLK", ("MPOV", "MPDV", "MTAIL", "MPDR", "MPOR")),
+]
+SHIELD_TRACK = 1
+
+# The latch and the buffer input cross over the VDDD rail, above a VDDD shield: net and the columns
+# and gate vias that each track joins.
+LATCH_CROSSING = [("Q", ("MLQ1", "MLPB")), ("QB", ("MLPQ", "MLB1", "MBP1"))]
 
 
 def load_sizes():
@@ -90,7 +108,8 @@ def place_rows(layout, table, n_y):
     tail_width = activ_width(layout, "n", tail_w, tail_l)
     tail = Mos("MTAIL", "n", tail_w, tail_l, "CLK", "VSSD", "tail", snap(-tail_width / 2), n_y, tail_width)
     precharge_width = activ_width(layout, "p", *single(comparator["precharge"], "MPDV"))
-    feed_x = snap(min(tail.x - GAP - STRIP_INSET, -GAP / 2 + STRIP_INSET - precharge_width))
+    shield_pitch = VIA_METAL1_HALF + METAL1_SPACE + METAL1_WIDTH / 2
+    feed_x = snap(min(tail.strip("left") - 2 * shield_pitch, -GAP / 2 + STRIP_INSET - precharge_width))
     cross_n = anchored(layout, "MXNV", "n", comparator["cross_n"], "out_ref", "out_vin", "drain_vin", "right", feed_x, n_y)
     precharge_d = anchored(layout, "MPDV", "p", comparator["precharge"], "CLK", "drain_vin", "VDDD", "left", feed_x)
     cross_p = anchored(layout, "MXPV", "p", comparator["cross_p"], "out_ref", "VDDD", "out_vin", "right", cross_n.strip("left"))
@@ -142,8 +161,8 @@ class Channel:
         self.risers = []
         self.escapes = []
 
-    def riser(self, net, x):
-        self.risers.append((net, snap(x)))
+    def riser(self, net, x, device=None):
+        self.risers.append((net, snap(x), device))
 
     def escape(self, device, direction):
         self.escapes.append({"net": device.gate, "x": device.gate_x, "device": device, "direction": direction})
@@ -151,87 +170,56 @@ class Channel:
     def clear_risers(self):
         """Move each escape's via sideways until its Metal2 clears the risers of other nets."""
         for escape in self.escapes:
-            for net, x in self.risers:
+            for net, x, _ in self.risers:
                 distance = escape["x"] - x
                 if net != escape["net"] and abs(distance) < VIA_PITCH:
                     escape["x"] = snap(x + (VIA_PITCH + 0.005) * (1 if distance >= 0 else -1))
-            crowded = any(net != escape["net"] and abs(escape["x"] - x) < VIA_PITCH for net, x in self.risers)
+            crowded = any(net != escape["net"] and abs(escape["x"] - x) < VIA_PITCH for net, x, _ in self.risers)
             if crowded or abs(escape["x"] - escape["device"].gate_x) > 0.1:
                 raise ValueError(f"the gate escape of {escape['device'].name} has no room beside its risers")
 
-    def assign(self):
-        """Pack one span per escaping net onto tracks, left edge first."""
-        escaping = {escape["net"] for escape in self.escapes}
-        self.spans = {}
-        for net, x in self.risers + [(escape["net"], escape["x"]) for escape in self.escapes]:
-            if net in escaping:
-                low, high = self.spans.get(net, (x, x))
-                self.spans[net] = (min(low, x), max(high, x))
-        ends = []
-        self.tracks = {}
-        for net, (low, high) in sorted(self.spans.items(), key=lambda item: item[1]):
-            index = next((index for index, end in enumerate(ends) if low - end >= TRACK_GAP), len(ends))
-            if index == len(ends):
-                ends.append(high)
-            ends[index] = high
-            self.tracks[net] = index
-        return len(ends)
+    def pins(self, net, names):
+        """Riser and escape points of a net on the named devices."""
+        points = [x for other, x, device in self.risers if other == net and device in names]
+        points += [escape["x"] for escape in self.escapes if escape["net"] == net and escape["device"].name in names]
+        if not points:
+            raise ValueError(f"no pin of {net} on {', '.join(names)}")
+        return points
 
-    def check_crossings(self, track_y):
+    def assign(self, segments, widened):
+        """Spans of the planned segments, some widened past their pins, each checked against its track's others."""
+        self.segments = []
+        for track, net, names in segments:
+            points = self.pins(net, names)
+            low, high = widened.get((track, net), (min(points), max(points)))
+            span = (min(low, *points), max(high, *points))
+            self.segments.append({"track": track, "net": net, "points": points, "span": span})
+        for index, segment in enumerate(self.segments):
+            for other in self.segments[index + 1:]:
+                if segment["track"] == other["track"] and segment["net"] != other["net"]:
+                    gap = max(other["span"][0] - segment["span"][1], segment["span"][0] - other["span"][1])
+                    if gap < TRACK_GAP:
+                        raise ValueError(f"{segment['net']} and {other['net']} collide on channel track {segment['track']}")
+        return max(segment["track"] for segment in self.segments) + 1
+
+    def highest(self, net, x):
+        """Top track that a pin of the net at x must reach."""
+        return max(segment["track"] for segment in self.segments
+                   if segment["net"] == net and any(abs(point - x) < 0.001 for point in segment["points"]))
+
+    def stops(self, net, x):
+        return [segment["track"] for segment in self.segments
+                if segment["net"] == net and any(abs(point - x) < 0.001 for point in segment["points"])]
+
+    def check_crossings(self):
         """Escapes from the two rows in one column must meet their tracks without overlapping."""
         ups = [escape for escape in self.escapes if escape["direction"] > 0]
-        downs = [escape for escape in self.escapes if escape["direction"] < 0]
+        downs = [escape for escape in self.escapes if escape["direction"] < 0 and escape["device"].name in PMOS_ESCAPES]
         for up in ups:
             for down in downs:
                 close = abs(up["x"] - down["x"]) < VIA_PITCH
-                if close and up["net"] != down["net"] and track_y[up["net"]] >= track_y[down["net"]]:
+                if close and up["net"] != down["net"] and self.highest(up["net"], up["x"]) >= min(self.stops(down["net"], down["x"])):
                     raise ValueError(f"the gate escapes of {up['device'].name} and {down['device'].name} cross")
-
-
-def pad_pieces(pair):
-    """The input row's stacked-via pads as vertical Metal2 pieces: (net, x, lowest via, highest via)."""
-    return [(net, x, y, y + METAL_MIN_AREA / METAL2_WIDTH - 2 * VIA_REACH) for net, x, y in pair.pads]
-
-
-def meets(first, second):
-    net, x, low, high = first
-    other, other_x, other_low, other_high = second
-    apart = max(other_low - high, low - other_high) - 2 * VIA_REACH
-    return net != other and abs(x - other_x) < VIA_PITCH and apart < METAL2_SPACE
-
-
-def feed_into_pair(top, pair, net, x, start_y, jog_y):
-    """Metal2 from start_y down to the net's track in the input row; returns its vertical pieces.
-
-    Where the straight way would meet another net's pad, the riser jogs in Metal3 above the
-    row to the nearest strip of its own net on the same side and drops from there.
-    """
-    track = pair.tracks[net]
-    straight = (net, x, track, start_y)
-    if not any(meets(straight, pad) for pad in pad_pieces(pair)):
-        metal2_riser(top, x, track, start_y)
-        near = [pad_x for pad_net, pad_x, pad_y in pair.pads if pad_net == net and abs(pad_x - x) < VIA_PITCH]
-        if near:
-            pad_top = track + METAL_MIN_AREA / METAL2_WIDTH - VIA_REACH
-            box(top, METAL2, min(x, near[0]) - METAL2_WIDTH / 2, track - VIA_REACH, max(x, near[0]) + METAL2_WIDTH / 2, pad_top)
-        else:
-            via2(top, x, track)
-        return [straight]
-    own = [pad_x for pad_net, pad_x, _ in pair.pads if pad_net == net and pad_x * x > 0]
-    strip_x = min(own, key=lambda pad_x: abs(pad_x - x))
-    metal2_riser(top, x, jog_y, start_y)
-    via2(top, x, jog_y)
-    metal3_track(top, jog_y, x, strip_x)
-    via2(top, strip_x, jog_y)
-    metal2_riser(top, strip_x, track, jog_y)
-    return [(net, x, jog_y, start_y), (net, strip_x, track, jog_y)]
-
-
-def check_metal2(pieces):
-    for index, piece in enumerate(pieces):
-        for other in pieces[index + 1:]:
-            if meets(piece, other):
-                raise ValueError(f"Metal2 of {piece[0]} at x = {piece[1]:.3f} meets {other[0]} at x = {other[1]:.3f}")
 
 
 def build(layout, top):
@@ -259,24 +247,28 @@ def build(layout, top):
         net = ({lower.left, lower.right} & {upper.left, upper.right}).pop()
         if abs(lower.strip_of(net) - upper.strip_of(net)) > 0.001:
             raise ValueError(f"{lower_name} and {upper_name} are not aligned on {net}")
-        channel.riser(net, lower.strip_of(net))
+        channel.riser(net, lower.strip_of(net), lower_name)
     for net, lower_name, _ in FEEDS:
-        channel.riser(net, by_name[lower_name].strip_of(net))
+        channel.riser(net, by_name[lower_name].strip_of(net), lower_name)
     for name in NMOS_ESCAPES:
         channel.escape(by_name[name], 1)
-    for name in PMOS_ESCAPES:
+    for name in PMOS_ESCAPES + LATCH_ESCAPES:
         channel.escape(by_name[name], -1)
     channel.clear_risers()
-    track_count = channel.assign()
+    escapes = {escape["device"].name: escape for escape in channel.escapes}
+    channel.escapes = [escape for escape in channel.escapes if escape["device"].name not in LATCH_ESCAPES]
+
+    # widen the lower CLK track between the S and R columns
+    shield = (by_name["MSN"].strip_of("S") + TRACK_GAP, by_name["MRN"].strip_of("R") - TRACK_GAP)
+    track_count = channel.assign(CHANNEL_SEGMENTS, {(SHIELD_TRACK, "CLK"): shield})
 
     # stack the channel tracks and the PMOS row
     first_track = snap(n_top + GATE_VIA_CENTER + VIA_REACH + TRACK_CLEARANCE)
-    track_y = {net: snap(first_track + index * TRACK_PITCH) for net, index in channel.tracks.items()}
-    last_track = first_track + (track_count - 1) * TRACK_PITCH
-    p_y = snap(max(last_track + VIA_REACH + TRACK_CLEARANCE + GATE_VIA_CENTER, n_top + NWELL_TO_NACTIV + NWELL_ENCLOSURE))
+    track_y = [snap(first_track + index * TRACK_PITCH) for index in range(track_count)]
+    p_y = snap(max(track_y[-1] + VIA_REACH + TRACK_CLEARANCE + GATE_VIA_CENTER, n_top + NWELL_TO_NACTIV + NWELL_ENCLOSURE))
     for device in p_row:
         device.y = p_y
-    channel.check_crossings(track_y)
+    channel.check_crossings()
     print(f"adc_slice: {len(n_row)} NMOS and {len(p_row)} PMOS around {track_count} channel tracks")
 
     # draw the rows
@@ -284,18 +276,27 @@ def build(layout, top):
         place_mos(top, device)
 
     # route gate escapes
-    escapes = {escape["device"].name: escape for escape in channel.escapes}
+    latch_vias = {}
     for device in n_row + p_row:
         direction = 1 if device.kind == "n" else -1
         escape = escapes.get(device.name)
-        if escape:
-            x, via_y = gate_contact(top, device, direction, escape["x"])
-            metal2_riser(top, x, via_y, track_y[device.gate])
-            via2(top, x, track_y[device.gate])
-        else:
+        if not escape:
             gate_contact(top, device, direction, via=False)
-    for net, (low, high) in channel.spans.items():
-        metal3_track(top, track_y[net], low, high)
+            continue
+        x, via_y = gate_contact(top, device, direction, escape["x"])
+        if device.name in LATCH_ESCAPES:
+            latch_vias[device.name] = (x, via_y)
+            continue
+        stops = channel.stops(device.gate, x)
+        partner = {**MIRROR_NAMES, **{value: key for key, value in MIRROR_NAMES.items()}}.get(device.name, device.name)
+        mirror = escapes.get(partner, escape)
+        climbs = stops + channel.stops(mirror["net"], mirror["x"])
+        reach = max(climbs) if direction > 0 else min(climbs)
+        metal2_riser(top, x, via_y, track_y[reach])
+        for track in stops:
+            via2(top, x, track_y[track])
+    for segment in channel.segments:
+        metal3_track(top, track_y[segment["track"]], *segment["span"])
 
     # join column gates
     middle = snap((n_top + p_y) / 2)
@@ -312,27 +313,40 @@ def build(layout, top):
             wire(top, METAL1, device.gate_x, device.top + GATE_PAD_START + JOIN_WIDTH / 2, device.gate_x, level, JOIN_WIDTH)
 
     # join column drains
+    columns = {}
     for lower_name, upper_name in COLUMNS:
         lower, upper = by_name[lower_name], by_name[upper_name]
         net = ({lower.left, lower.right} & {upper.left, upper.right}).pop()
         x = strip_via(top, lower, net, lower.top - VIA_REACH)
         strip_via(top, upper, net, upper.y + PMOS_VIA_HEIGHT)
-        metal2_riser(top, x, lower.top - VIA_REACH, upper.y + PMOS_VIA_HEIGHT)
-        if net in track_y:
-            via2(top, x, track_y[net])
+        columns[lower_name] = (x, metal2_riser(top, x, lower.top - VIA_REACH, upper.y + PMOS_VIA_HEIGHT))
+        for track in channel.stops(net, x):
+            via2(top, x, track_y[track])
 
-    # feed the comparator from the input pair
-    jog_y = {"tail": ptap_y, "drain_vin": ptap_y + PTAP_LENGTH, "drain_ref": ptap_y + PTAP_LENGTH}
-    pieces = pad_pieces(pair)
+    # feed the drains over the VSSD rail to their drops in the input pair
+    jog_y = snap(ptap_y + PTAP_LENGTH / 2)
     for net, lower_name, upper_name in FEEDS:
         lower, upper = by_name[lower_name], by_name[upper_name]
         x = strip_via(top, lower, net, lower.top - VIA_REACH)
         strip_via(top, upper, net, upper.y + PMOS_VIA_HEIGHT)
-        pieces += feed_into_pair(top, pair, net, x, upper.y + PMOS_VIA_HEIGHT, jog_y[net])
+        metal2_riser(top, x, jog_y, upper.y + PMOS_VIA_HEIGHT)
+        via2(top, x, jog_y)
+        metal3_track(top, jog_y, x, pair.drops[net])
+        via2(top, pair.drops[net], jog_y)
+        metal2_riser(top, pair.drops[net], pair_w, jog_y)
+
+    # bring the tail to its drop at x = 0
     tail = by_name["MTAIL"]
     tail_x = strip_via(top, tail, "tail", tail.y + VIA_REACH)
-    pieces += feed_into_pair(top, pair, "tail", tail_x, tail.y + VIA_REACH, jog_y["tail"])
-    check_metal2(pieces)
+    drop_x = pair.drops["tail"]
+    box(top, METAL2, min(tail_x, drop_x) - METAL2_WIDTH / 2, tail.y, max(tail_x, drop_x) + METAL2_WIDTH / 2,
+        tail.y + 2 * VIA_REACH)
+    metal2_riser(top, drop_x, pair_w, tail.y + VIA_REACH)
+
+    # Shield each drain strip from MTAIL with a VSSD line, because MTAIL's two strips differ.
+    shield_x = snap(tail.strip("right") + VIA_METAL1_HALF + METAL1_SPACE + METAL1_WIDTH / 2)
+    for x in (-shield_x, shield_x):
+        box(top, METAL1, x - METAL1_WIDTH / 2, ptap_y + PTAP_LENGTH, x + METAL1_WIDTH / 2, n_top)
 
     # tie precharge drains over the PMOS row
     via_y = p_y + PMOS_VIA_HEIGHT
@@ -359,6 +373,19 @@ def build(layout, top):
             if net == "VSSD":
                 extend_strip(top, device, side, vssd_y)
 
+    # Raise VSSD walls in three metals on the outer latch strips, so that R sees no more of the buffer than S of the open side.
+    wall_top = p_y - NWELL_ENCLOSURE
+    for name in ("MLQ2", "MLB2"):
+        device = by_name[name]
+        side = "left" if device.left == "VSSD" else "right"
+        x = device.strip(side)
+        extend_strip(top, device, side, wall_top)
+        for metal in (METAL2, METAL3):
+            box(top, metal, x - METAL2_WIDTH / 2, n_top, x + METAL2_WIDTH / 2, wall_top)
+        for y in (n_top + VIA_PITCH, wall_top - VIA_PITCH):
+            via1(top, x, y)
+            via2(top, x, y)
+
     # tie the NWell to VDDD
     p_top = max(device.top for device in p_row)
     ntap_y = snap(p_top + NTAP_TO_PACTIV)
@@ -372,6 +399,30 @@ def build(layout, top):
             if net == "VDDD":
                 extend_strip(top, device, side, vddd_y)
 
+    # cross the latch over the VDDD rail
+    shield_y = snap(ntap_y + NTAP_LENGTH / 4)
+    crossing_y = {net: snap(shield_y + (index + 1) * TRACK_PITCH) for index, (net, _) in enumerate(LATCH_CROSSING)}
+    risers = []
+    for net, names in LATCH_CROSSING:
+        points = []
+        for name in names:
+            if name in columns:
+                x, riser = columns[name]
+                box(top, METAL2, x - METAL2_WIDTH / 2, riser.bottom, x + METAL2_WIDTH / 2, crossing_y[net] + VIA_REACH)
+            else:
+                x, via_y = latch_vias[name]
+                metal2_riser(top, x, via_y, crossing_y[net])
+            via2(top, x, crossing_y[net])
+            points.append(x)
+        metal3_track(top, crossing_y[net], min(points), max(points))
+        risers += points
+
+    # shield the comparator below the crossing with VDDD
+    reach = min(abs(x) for x in risers) - TRACK_GAP
+    metal3_track(top, shield_y, -reach, reach)
+    for x in (-reach, 0.0, reach):
+        stacked_via(top, x, shield_y)
+
     # cover the PMOS in NWell and pSD
     box(top, NWELL, p_left - NWELL_ENCLOSURE, p_y - NWELL_ENCLOSURE, p_right + NWELL_ENCLOSURE,
         ntap_y + NTAP_LENGTH + NWELL_ENCLOSURE)
@@ -383,9 +434,9 @@ def build(layout, top):
         activ.right + THICKGATEOX_MARGIN, activ.top + THICKGATEOX_MARGIN)
 
     # label ports
-    label(top, METAL2, "VIN", 0.0, pair.gate_buses["VIN"])
-    label(top, METAL2, "VREF", 0.0, pair.gate_buses["VREF"])
-    label(top, METAL3, "CLK", 0.0, track_y["CLK"])
+    label(top, METAL2, "VIN", *pair.gate_labels["VIN"])
+    label(top, METAL2, "VREF", *pair.gate_labels["VREF"])
+    label(top, METAL3, "CLK", 0.0, track_y[-1])
     label(top, METAL2, "T", by_name["MBN2"].strip_of("T"), middle)
     label(top, METAL1, "VSSD", 0.0, vssd_y)
     label(top, METAL1, "VDDD", 0.0, vddd_y)

@@ -28,6 +28,7 @@ CONT_SIZE = 0.16
 VIA_SIZE = 0.19
 VIA_ENDCAP = 0.05
 METAL1_WIDTH = 0.16
+METAL1_SPACE = 0.18
 METAL2_WIDTH = 0.2
 METAL2_SPACE = 0.21
 BUS_WIDTH = 0.3
@@ -216,17 +217,27 @@ def extend_strip(cell, device, side, y):
 @dataclasses.dataclass
 class CommonCentroidRow:
     devices: list
-    gate_buses: dict
+    gate_labels: dict
     tracks: dict
-    pads: list
+    drops: dict
+    source_strips: list
+
+
+def metal2_pad(cell, x, y):
+    """Metal2 of the minimum area centred on a via."""
+    half = max(VIA_REACH, METAL_MIN_AREA / METAL2_WIDTH / 2)
+    return box(cell, METAL2, x - METAL2_WIDTH / 2, y - half, x + METAL2_WIDTH / 2, y + half)
 
 
 def common_centroid_pair(cell, kind, w, l, fingers, prefixes, nets, y, gap, gate_direction=-1):
     """Row A B B A A B B A ... of single-finger devices about x = 0, with a shorted dummy at each end.
 
-    nets names gate_a, gate_b, drain_a, drain_b, source and dummy. Each gate reaches one of
-    two Metal2 buses past the gate ends; each source or drain strip reaches its Metal3 track
-    over the row through a stacked via, the source track nearest the gates.
+    nets names gate_a, gate_b, drain_a, drain_b, source and dummy. Each finger turns its drain
+    strip to its neighbour of the other side, so drain strips face drain strips and source strips
+    face source or dummy strips. The two gate buses trade places at x = 0, and two source tracks
+    enclose the drain tracks, so that both sides see the same neighbours. Each drain is fed by a
+    drop over a source strip of its own half (drain_a left, drain_b right), mirror images of each
+    other, which the caller reaches from above the row.
     """
     if fingers % 2:
         raise ValueError("a common-centroid pair needs an even number of fingers")
@@ -248,27 +259,39 @@ def common_centroid_pair(cell, kind, w, l, fingers, prefixes, nets, y, gap, gate
             side = pattern[index - 1]
             drain = nets[f"drain_{side.lower()}"]
             source = nets["source"]
-            left, right = (drain, source) if x + width / 2 < 0 else (source, drain)
+            drain_left = index > 1 and pattern[index - 2] != side
+            left, right = (drain, source) if drain_left else (source, drain)
             name = f"{prefixes[0 if side == 'A' else 1]}_{taken[side]}"
             taken[side] += 1
             device = Mos(name, kind, w, l, nets[f"gate_{side.lower()}"], left, right, x, y)
         devices.append(place_mos(cell, device))
     fingers_only = devices[1:-1]
 
-    # route gates to buses
+    # route gates to the bus of their half
     edge = y if gate_direction < 0 else y + w
-    bus_a = snap(edge + gate_direction * GATE_VIA_CENTER)
-    bus_b = snap(bus_a + gate_direction * (BUS_WIDTH + BUS_SPACE))
-    buses = {nets["gate_a"]: bus_a, nets["gate_b"]: bus_b}
-    reach = {net: [] for net in buses}
+    near = snap(edge + gate_direction * GATE_VIA_CENTER)
+    far = snap(near + gate_direction * (BUS_WIDTH + BUS_SPACE))
+    levels = {(nets["gate_a"], -1): near, (nets["gate_b"], -1): far, (nets["gate_a"], 1): far, (nets["gate_b"], 1): near}
     for device in fingers_only:
         x, via_y = gate_contact(cell, device, gate_direction, via=False)
-        bus = buses[device.gate]
+        bus = levels[(device.gate, 1 if x > 0 else -1)]
         box(cell, METAL1, x - VIA_METAL1_HALF, via_y, x + VIA_METAL1_HALF, bus + gate_direction * VIA_REACH)
         box(cell, VIA1, x - VIA_HALF, bus - VIA_HALF, x + VIA_HALF, bus + VIA_HALF)
-        reach[device.gate].append(x)
-    for net, bus in buses.items():
-        box(cell, METAL2, min(reach[net]) - VIA_REACH, bus - BUS_WIDTH / 2, max(reach[net]) + VIA_REACH, bus + BUS_WIDTH / 2)
+
+    # Run all four half buses out to the outermost gate, so each gate net has one near and one far bus of one length.
+    outer = max(abs(device.gate_x) for device in fingers_only)
+    inner = snap(BUS_WIDTH / 2 + BUS_SPACE + VIA_REACH)
+    for (net, half), bus in levels.items():
+        start = 0.0 if net == nets["gate_a"] else inner
+        box(cell, METAL2, half * (start - VIA_REACH), bus - BUS_WIDTH / 2, half * (outer + VIA_REACH), bus + BUS_WIDTH / 2)
+
+    # cross the gate buses at x = 0, gate_a in Metal2 and gate_b in Metal3
+    box(cell, METAL2, -BUS_WIDTH / 2, near, BUS_WIDTH / 2, far)
+    via2(cell, -inner, far)
+    via2(cell, inner, near)
+    box(cell, METAL3, -inner - VIA_REACH, far - BUS_WIDTH / 2, inner + BUS_WIDTH / 2, far + BUS_WIDTH / 2)
+    box(cell, METAL3, inner - BUS_WIDTH / 2, far, inner + BUS_WIDTH / 2, near + gate_direction * -VIA_REACH)
+    gate_labels = {nets["gate_a"]: (-outer / 2, near), nets["gate_b"]: (outer / 2, near)}
 
     # short the dummies
     for device in (devices[0], devices[-1]):
@@ -276,21 +299,47 @@ def common_centroid_pair(cell, kind, w, l, fingers, prefixes, nets, y, gap, gate
         box(cell, METAL1, device.strip("left") - METAL1_WIDTH / 2, edge,
             device.strip("right") + METAL1_WIDTH / 2, edge + gate_direction * GATE_PAD_END)
 
-    # route sources and drains to tracks
-    order = [nets["source"], nets["drain_b"], nets["drain_a"]]
-    if gate_direction > 0:
-        order.reverse()
-    tracks = {net: snap(y + w * (index + 1) / (len(order) + 1)) for index, net in enumerate(order)}
+    # stack source, drain_a, drain_b and source tracks from the gates
+    order = [nets["source"], nets["drain_a"], nets["drain_b"], nets["source"]]
     if w / (len(order) + 1) < TRACK_GAP:
-        raise ValueError(f"the pair's fingers ({w} um) are too narrow for three tracks")
-    reach = {net: [] for net in order}
-    pads = []
+        raise ValueError(f"the pair's fingers ({w} um) are too narrow for {len(order)} tracks")
+    heights = [snap(edge - gate_direction * w * (index + 1) / (len(order) + 1)) for index in range(len(order))]
+    tracks = {net: [] for net in order}
+    for net, height in zip(order, heights):
+        tracks[net].append(height)
+
+    # pick a source strip in each half for the drain drops, and the gap at x = 0 for the source drop
+    source_strips = sorted({device.strip_of(nets["source"]) for device in fingers_only}, key=abs)
+    left_sources = [x for x in source_strips if x < 0]
+    drop_x = left_sources[1] if len(left_sources) > 1 else left_sources[0]
+    drops = {nets["drain_a"]: drop_x, nets["drain_b"]: -drop_x, nets["source"]: 0.0}
+    nearer = min(tracks[nets["drain_a"]][0], tracks[nets["drain_b"]][0], key=lambda height: abs(height - edge))
+    farther = max(tracks[nets["source"]], key=lambda height: abs(height - edge))
+    ends = {nets["drain_a"]: nearer, nets["drain_b"]: nearer, nets["source"]: farther}
+
+    # Carry both drain drops down to the drain track nearer the gates, so they run over their source strips equally far.
+    far_edge = y + w if gate_direction < 0 else y
+    spans = {}
+    for net, x in drops.items():
+        spans[net] = sorted((ends[net] + gate_direction * VIA_REACH, far_edge))
+        box(cell, METAL2, x - METAL2_WIDTH / 2, spans[net][0], x + METAL2_WIDTH / 2, spans[net][1])
+        via2(cell, x, ends[net] if net == nets["source"] else tracks[net][0])
+
+    # route sources and drains to tracks, leaving out pads that would crowd a drop
+    pad_half = max(VIA_REACH, METAL_MIN_AREA / METAL2_WIDTH / 2)
     for device in fingers_only:
         for _, net in device.sides():
             x = device.strip_of(net)
-            stacked_via(cell, x, tracks[net])
-            reach[net].append(x)
-            pads.append((net, x, tracks[net]))
-    for net, xs in reach.items():
-        metal3_track(cell, tracks[net], min(xs), max(xs))
-    return CommonCentroidRow(devices, buses, tracks, pads)
+            for height in tracks[net]:
+                crowded = any(abs(x - drops[other]) < VIA_PITCH and height - pad_half < spans[other][1] + METAL2_SPACE
+                              and height + pad_half > spans[other][0] - METAL2_SPACE for other in drops)
+                if not crowded:
+                    via1(cell, x, height)
+                    via2(cell, x, height)
+                    metal2_pad(cell, x, height)
+    low = min(device.strip("left") for device in fingers_only)
+    high = max(device.strip("right") for device in fingers_only)
+    for heights_of_net in tracks.values():
+        for height in heights_of_net:
+            metal3_track(cell, height, low, high)
+    return CommonCentroidRow(devices, gate_labels, tracks, drops, source_strips)
