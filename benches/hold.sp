@@ -7,6 +7,12 @@
 .param vcm=2.525 fclk=1e7 trip=0 big=0.125 near=0.5m
 .param tchange='0.5 / fclk + 10n'
 
+* The held-low node's undershoot, and so droop_mv, is off by a factor of
+* ten at the default reltol. reltol = 1e-4 comes within 5 % of 1e-5.
+* Newton's operating point then fails on the charge-held latch nodes, so
+* go straight to the transient operating point.
+.options reltol=1e-4 noopiter gminsteps=0 srcsteps=0
+
 * supply and clock
 VDD vddd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 5n 0.3n 0.3n {0.5 / fclk - 0.3n} {1 / fclk})
@@ -58,7 +64,7 @@ alterparam trip = $&centre
 alterparam big = 0.125
 alterparam near = 0.5m
 reset
-tran 0.1n 6.405u
+tran 1n 6.405u
 wrdata hold.txt v(clk) v(t) v(xdut.s) v(xdut.r) v(xdut.q) v(xdut.qb)
 .endc
 .end

@@ -12,8 +12,10 @@
 .param rvin=15k cvin=1p
 
 * The trip point moves by up to 2 mV with the time step at the default
-* reltol, so tighten it. Below 3e-5 it settles within 0.1 mV.
-.options reltol=3e-5
+* reltol, so tighten it. Below 3e-5 it settles within 0.1 mV. At that
+* reltol Newton's operating point fails on the charge-held latch nodes,
+* so go straight to the transient operating point.
+.options reltol=3e-5 noopiter gminsteps=0 srcsteps=0
 
 * supply and clock
 VDD vddd 0 {vdd}

@@ -154,6 +154,14 @@ def test_garbled_file_fails(tmp_path, damage):
         hold.load(path)
 
 
+def test_repeated_time_point_is_kept(tmp_path):
+    path = write(tmp_path / "hold.txt", waves())
+    lines = path.read_text().splitlines()
+    lines.insert(6, lines[6])
+    path.write_text("\n".join(lines) + "\n")
+    assert hold.figures(hold.load(path), VDD)["cycles"] == 4
+
+
 def test_main_fails_without_vdd(tmp_path, monkeypatch):
     path = write(tmp_path / "hold.txt", waves())
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

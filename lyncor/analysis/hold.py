@@ -46,8 +46,9 @@ def load(path):
     data = np.array(rows)
     if len(data) < 2 or not np.all(np.isfinite(data)):
         raise HoldError(f"{path}: too few rows or a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise HoldError(f"{path}: time does not increase")
+    # ngspice writes a breakpoint's time twice, so equal times are kept
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise HoldError(f"{path}: time goes backwards")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 

@@ -7,7 +7,7 @@
 .param rsegment=1.25k tap='(vcm - 0.65) / 0.125'
 .param rtap='rsegment * tap * (16 - tap) / 16' ctap=1p
 .param rvin=15k cvin=1p
-.options reltol=3e-5
+.options reltol=3e-5 noopiter gminsteps=0 srcsteps=0
 
 * supply and clock
 VDD vddd 0 {vdd}
