@@ -7,12 +7,6 @@
 .param vcm=2.525 fclk=1e7 trip=0 big=0.125 near=0.5m
 .param tchange='0.5 / fclk + 10n'
 
-* The held-low node's undershoot, and so droop_mv, is off by a factor of
-* ten at the default reltol. reltol = 1e-4 comes within 5 % of 1e-5.
-* Newton's operating point then fails on the charge-held latch nodes, so
-* go straight to the transient operating point.
-.options reltol=1e-4 noopiter gminsteps=0 srcsteps=0
-
 * supply and clock
 VDD vddd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 5n 0.3n 0.3n {0.5 / fclk - 0.3n} {1 / fclk})
@@ -38,16 +32,25 @@ set wr_vecnames
 let low = -0.2
 let high = 0.2
 let step = 0
+let failed = 0
 while step < 12
   let middle = (low + high) / 2
   alterparam trip = $&middle
   alterparam big = 0
   alterparam near = 0
   reset
+
+  * a failed run leaves no vectors, so the levels keep their marks
+  destroy all
+  let level = -1
+  let supply = 0
   tran 0.05n 50n
   let last = length(time) - 1
   let level = v(t)[last]
   let supply = v(vddd)[last]
+  if supply < 0.5 | level < -0.1 * supply | level > 1.1 * supply
+    let failed = failed + 1
+  end
   if level > 0.5 * supply
     let high = middle
   else
@@ -55,16 +58,23 @@ while step < 12
   end
   let step = step + 1
 end
-let trip_mv = 500 * (low + high)
-echo trip_mv = $&trip_mv
-
-* run the 64 cycles around it
-let centre = (low + high) / 2
-alterparam trip = $&centre
-alterparam big = 0.125
-alterparam near = 0.5m
-reset
-tran 1n 6.405u
-wrdata hold.txt v(clk) v(t) v(xdut.s) v(xdut.r) v(xdut.q) v(xdut.qb)
+* run the 64 cycles around it, unless the search failed
+* The held-low node's undershoot, and so droop_mv, moves by more than a
+* factor of ten with the time step at the default reltol, so tighten it
+* for this run only. reltol = 1e-4 comes within 5 % of 1e-5.
+if failed > 0
+  echo the trip search failed in $&failed steps
+else
+  let trip_mv = 500 * (low + high)
+  echo trip_mv = $&trip_mv
+  let centre = (low + high) / 2
+  alterparam trip = $&centre
+  alterparam big = 0.125
+  alterparam near = 0.5m
+  reset
+  option reltol=1e-4
+  tran 1n 6.405u
+  wrdata hold.txt v(clk) v(t) v(xdut.s) v(xdut.r) v(xdut.q) v(xdut.qb)
+end
 .endc
 .end

@@ -12,10 +12,8 @@
 .param rvin=15k cvin=1p
 
 * The trip point moves by up to 2 mV with the time step at the default
-* reltol, so tighten it. Below 3e-5 it settles within 0.1 mV. At that
-* reltol Newton's operating point fails on the charge-held latch nodes,
-* so go straight to the transient operating point.
-.options reltol=3e-5 noopiter gminsteps=0 srcsteps=0
+* reltol, so tighten it. Below 3e-5 it settles within 0.1 mV.
+.options reltol=3e-5
 
 * supply and clock
 VDD vddd 0 {vdd}
@@ -37,16 +35,25 @@ let low = -0.1
 let high = 0.1
 let step = 0
 let undecided = 0
+let failed = 0
 
 * bisect on VIN - VREF; T high means VIN was taken as above the tap
 while step < 10
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
+
+  * a failed run leaves no vectors, so the levels keep their marks
+  destroy all
+  let level = -1
+  let supply = 0
   tran 0.5n 130n
   let last = length(time) - 1
   let level = v(t)[last]
   let supply = v(vddd)[last]
+  if supply < 0.5 | level < -0.1 * supply | level > 1.1 * supply
+    let failed = failed + 1
+  end
   if abs(level - 0.5 * supply) < 0.3 * supply
     let undecided = undecided + 1
   end
@@ -59,7 +66,11 @@ while step < 10
   let step = step + 1
 end
 
-* an undecided step or a trip outside the range leaves offset_mv unprinted
+* a failed or undecided step, or a trip outside the range, leaves
+* offset_mv unprinted
+if failed > 0
+  echo the simulation failed in $&failed steps
+end
 if undecided > 0
   echo T was undecided in $&undecided steps
 end
@@ -69,7 +80,7 @@ else
   if low < -0.0999
     echo offset below the search range
   else
-    if undecided = 0
+    if undecided + failed = 0
       let offset = 500 * (low + high)
       echo offset_mv = $&offset
     end

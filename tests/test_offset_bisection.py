@@ -45,6 +45,20 @@ def test_outside_range_prints_nothing(tmp_path, planted):
     assert bisect(tmp_path, planted) == []
 
 
+@pytest.mark.parametrize("source", [
+    "'(v(VIN) - v(VREF) > 0.01) ? v(VDDD) : sqrt(-1)'",
+    "'v(VDDD) / ((v(VIN) - v(VREF) > 0.02) ? 1 : 0)'",
+])
+def test_failed_simulation_prints_nothing(tmp_path, source):
+    # a run that aborts, or a T far off the rails, voids the search
+    deck = ROOT.joinpath("benches", "offset.sp").read_text()
+    title, body = deck.split("\n", 1)
+    broken = f".subckt adc_slice VIN VREF CLK T VDDD VSSD\nBT T VSSD V = {source}\n.ends adc_slice\n"
+    output = run_ngspice(f"{title}\n.param vdd=3.3\n{broken}\n{body}", tmp_path / "run")
+    assert figure(output, "offset_mv") == []
+    assert "simulation failed" in output
+
+
 def test_undecided_output_prints_nothing(tmp_path):
     deck = ROOT.joinpath("benches", "offset.sp").read_text()
     title, body = deck.split("\n", 1)
