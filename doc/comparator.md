@@ -168,3 +168,85 @@ junction then conducts, and the node recovers towards ground during the
 precharge. droop_mv mostly measures that recovery. The state is not at risk,
 because the node stays far below the threshold of the PMOS that it holds on.
 The node would not hold with the clock stopped low for milliseconds.
+
+## Layout
+
+lyncor/layout/adc_slice.py draws the slice in one flat cell of
+24.61 µm × 17.18 µm (422.68 µm²) from the kit's nmosHV and pmosHV PCells,
+with gate contacts, vias and wiring drawn by the generator. From the bottom
+up it has the input pair row, a ptap strip under the VSSD rail, the NMOS row,
+a wiring channel, the PMOS row and an ntap strip under the VDDD rail, all in
+one NWell for the PMOS. Every port is labelled on metal in the top cell.
+
+The input pair is drawn by common_centroid_pair in lyncor/layout/primitives.py
+as one row of single-finger devices, A B B A A B B A with a shorted dummy at
+each end, so that both devices have their centroid on the row's axis. The
+comparator halves mirror each other about that axis. The wiring was laid out
+so that each matched net sees the same parasitics as its partner, because an
+imbalance of 0.6 fF on the outputs gave a systematic offset of about +20 mV at
+the top tap in a first layout. `python3 -m lyncor.analysis.balance
+build/signoff/flash_adc-short/netlists/adc_slice.spice` prints each pair's
+capacitance from the extracted netlist. For the layout in use it gives:
+
+| Pair | Total (fF) | Largest difference of a coupling (fF) |
+|---|---|---|
+| out_vin / out_ref | 6.135 / 6.138 | 0.004 (to the drains) |
+| drain_vin / drain_ref | 7.413 / 7.395 | 0.037 (to the input gates) |
+| VIN / VREF | 7.374 / 7.386 | 0.041 (to VSSD) |
+| S / R | 2.470 / 2.467 | 0.037 (to VSSD) |
+
+A coupling is compared with its mirror image, for example out_vin to S with
+out_ref to R and out_vin to drain_vin with out_ref to drain_ref.
+
+CLK runs on both sides of the two middle tracks of the channel as a shield,
+and Q and QB cross above the VDDD rail under a VDDD shield, so that no latch
+node couples more than 0.03 fF to a comparator output.
+
+adc_slice_boxed is the same layout under a GDS 16/0 box, as the slice sits in
+the digital half of the ADC. It passes the kit's DRC with the DigiBnd rules,
+LVS and extraction in the same configuration.
+
+## Results after extraction
+
+These figures come from `signoff run signoff/flash_adc.toml` on the netlist
+that signoff extracts from the layout with parasitics = "rc", 40 samples with
+fixed seeds at each corner and common mode. The run's report is
+build/signoff/flash_adc-short/report.json.
+
+| Corner | vcm (V) | Mean (mV) | Sigma (mV) | Mean ± 3 sigma (mV) |
+|---|---|---|---|---|
+| tt | 0.775 | 2.98 | 2.35 | -4.1 to 10.0 |
+| tt | 1.65 | -2.21 | 3.00 | -11.2 to 6.8 |
+| tt | 2.525 | -4.87 | 5.52 | -21.4 to 11.7 |
+| ff_hot | 0.775 | 2.45 | 2.47 | -5.0 to 9.9 |
+| ff_hot | 1.65 | -2.63 | 3.47 | -13.0 to 7.8 |
+| ff_hot | 2.525 | -5.37 | 6.43 | -24.7 to 13.9 |
+| ss_cold | 0.775 | 3.57 | 2.32 | -3.4 to 10.5 |
+| ss_cold | 1.65 | -1.89 | 2.84 | -10.4 to 6.6 |
+| ss_cold | 2.525 | -4.50 | 5.35 | -20.6 to 11.6 |
+
+The worst case is ff_hot at the top tap, with a sigma of 6.43 mV against
+12 mV and -24.7 mV against -36 mV. The means agree with the schematic within
+1.2 mV. The sigmas lie up to 20 % below the schematic's. The extracted
+netlist holds two more devices (the dummies) in another order, so a seed
+draws another sample than on the schematic, and a sigma from 40 samples is
+known to about ±11 %.
+
+The hold bench gives no flip and no cycle with S and R high together at any
+corner, nor in any of the 40 samples at tt.
+
+| Corner | flips | both_high | droop_mv |
+|---|---|---|---|
+| tt | 0 | 0 | 35.1 |
+| ff_hot | 0 | 0 | 96.5 |
+| ss_cold | 0 | 0 | 3.4 |
+| tt, 40 samples | 0 in each | 0 in each | 41.6 at most |
+
+The droop is the recovery of the held-low node from its undershoot below
+ground, which is fastest at 125 °C. At ff_hot the held-low node never rises
+above 3 mV during a precharge.
+
+The fault half_width_input_offset (tests/faults/half_width_input_offset.patch)
+draws the four VIN-side input fingers at 2 µm instead of 4 µm, in both the
+netlist and the layout. signoff plants it in a copy and requires
+offset_3sigma to fail there.
