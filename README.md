@@ -66,6 +66,12 @@ signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
+On the 8-core machine, `bash .ci/run` in a clean clone took 15.6 minutes.
+Its flash_adc run took 15.2 minutes and 118 CPU-minutes, most of them in the
+720 offset runs of the slice (the offset rows and the half-width input
+fault, 40 samples at three corners and three common modes each) and the 43
+hold runs. A 2-core machine would need about an hour for the same run.
+
 ## Repository
 
 | Path | Contents |
