@@ -165,11 +165,18 @@ def test_repeated_time_point_is_kept(tmp_path):
 def test_main_fails_without_vdd(tmp_path, monkeypatch):
     path = write(tmp_path / "hold.txt", waves())
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert hold.main([str(path)]) == 1
+    assert hold.main([str(path), "--cycles", "4"]) == 1
+
+
+@pytest.mark.parametrize("expected", [3, 5])
+def test_main_fails_on_a_short_or_long_run(tmp_path, monkeypatch, expected):
+    path = write(tmp_path / "hold.txt", waves())
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert hold.main([str(path), "--cycles", str(expected)]) == 1
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     path = write(tmp_path / "hold.txt", waves())
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert hold.main([str(path)]) == 0
+    assert hold.main([str(path), "--cycles", "4"]) == 0
     assert "flips = 0" in capsys.readouterr().out

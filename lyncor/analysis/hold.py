@@ -1,4 +1,5 @@
 """Hold bench figures"""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -114,12 +115,17 @@ def figures(waves, vdd):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[0]) if argv else folder / "hold.txt"
+    parser = argparse.ArgumentParser(description="hold bench figures")
+    parser.add_argument("waves", nargs="?", help="wrdata file, by default hold.txt in $SIGNOFF_DIR")
+    parser.add_argument("--cycles", type=int, required=True, help="rising edges the bench runs")
+    args = parser.parse_args(argv)
+    path = Path(args.waves) if args.waves else Path(os.environ.get("SIGNOFF_DIR", ".")) / "hold.txt"
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         result = figures(load(path), vdd)
+        # a run cut short still writes what it has
+        if result["cycles"] != args.cycles:
+            raise HoldError(f"{result['cycles']} rising edges, expected {args.cycles}")
     except (HoldError, KeyError, ValueError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1

@@ -152,7 +152,9 @@ edge through 1 kΩ and 1 pF.
 The post script (lyncor/analysis/hold.py) counts only from the first rising
 edge, because every latch starts with Q and QB high. Precharge runs from the
 falling edge of CLK (VDD/2) to the point where CLK starts to rise (0.1 VDD),
-so that the next evaluation's clock feedthrough is not counted.
+so that the next evaluation's clock feedthrough is not counted. A run that
+stops short of its 64 rising edges, a failed trip search, or a missing or
+garbled waveform file gives no figures, so the rows fail.
 
 | Figure | Meaning |
 |---|---|
