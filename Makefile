@@ -3,8 +3,6 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
 MC ?= short
-# one thread a simulation, because runs go in parallel
-export OMP_NUM_THREADS := 1
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build

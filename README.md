@@ -44,8 +44,10 @@ netlists are written by `python3` from the jinja2 templates. Both read the
 same sizes from lyncor/design/CELL.toml. KLayout finds the PCells through
 KLAYOUT_PATH, which the Makefile sets to the kit's libs.tech/klayout.
 
-The Makefile sets OMP_NUM_THREADS=1, so that every ngspice run uses one
-thread while the runs go in parallel.
+ngspice starts two threads a simulation unless told otherwise, and
+OMP_NUM_THREADS does not change that. signoff/flash_adc.toml and the study
+scripts therefore set `num_threads=1` in ngspice's start-up file, so that
+every run uses one thread while the runs go in parallel.
 
 ## Sign-off configurations
 
