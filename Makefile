@@ -9,8 +9,11 @@ BUILD := build
 LAYOUT_SOURCES := $(wildcard lyncor/layout/*.py)
 NETLIST_SOURCES := lyncor/netlist/write.py $(wildcard lyncor/netlist/templates/*.j2)
 
-GDS := $(BUILD)/gds/adc_slice.gds $(BUILD)/gds/adc_slice_boxed.gds
-NETLISTS := $(BUILD)/netlist/adc_slice.spice $(BUILD)/netlist/adc_slice_boxed.spice
+TAP_CAPS := tap_cap tap_cap_1 tap_cap_2
+RINGS := ring_pplus ring_nwell ring_double
+CELLS := adc_slice adc_slice_boxed ladder $(TAP_CAPS) vin_reservoir $(RINGS) substrate_test substrate_test_c
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := flash_adc
 
 .PHONY: all layouts netlists signoff test clean
@@ -20,21 +23,63 @@ all: layouts netlists signoff
 layouts: $(GDS)
 netlists: $(NETLISTS)
 
-# layouts
+# The kit's PCell library writes scratch files of fixed names in TMPDIR
+# when it loads, so each KLayout run gets a folder of its own.
+define klayout
+	@mkdir -p $(@D) $(BUILD)/tmp/$(@F)
+	TMPDIR=$(abspath $(BUILD)/tmp/$(@F)) $(KLAYOUT) -zz -r $(1) -rd output=$@ $(2)
+endef
+
+# comparator slice
 $(BUILD)/gds/adc_slice.gds: $(LAYOUT_SOURCES) lyncor/design/adc_slice.toml
-	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r lyncor/layout/adc_slice.py -rd output=$@
+	$(call klayout,lyncor/layout/adc_slice.py)
 
 $(BUILD)/gds/adc_slice_boxed.gds: $(LAYOUT_SOURCES) lyncor/design/adc_slice.toml
-	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r lyncor/layout/adc_slice.py -rd output=$@ -rd boxed=1
+	$(call klayout,lyncor/layout/adc_slice.py,-rd boxed=1)
 
-# netlists
 $(BUILD)/netlist/adc_slice.spice: $(NETLIST_SOURCES) lyncor/design/adc_slice.toml
 	$(PYTHON) -m lyncor.netlist.write adc_slice -o $@
 
 $(BUILD)/netlist/adc_slice_boxed.spice: $(NETLIST_SOURCES) lyncor/design/adc_slice.toml
 	$(PYTHON) -m lyncor.netlist.write adc_slice --name adc_slice_boxed -o $@
+
+# ladder, tap capacitors and VIN reservoir
+$(BUILD)/gds/ladder.gds: $(LAYOUT_SOURCES) lyncor/design/ladder.toml
+	$(call klayout,lyncor/layout/ladder.py)
+
+$(BUILD)/netlist/ladder.spice: $(NETLIST_SOURCES) lyncor/design/ladder.toml
+	$(PYTHON) -m lyncor.netlist.write ladder -o $@
+
+$(TAP_CAPS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(LAYOUT_SOURCES) lyncor/design/tap_cap.toml
+	$(call klayout,lyncor/layout/tap_cap.py,-rd cell=$*)
+
+$(TAP_CAPS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(NETLIST_SOURCES) lyncor/design/tap_cap.toml
+	$(PYTHON) -m lyncor.netlist.write tap_cap --name $* -o $@
+
+$(BUILD)/gds/vin_reservoir.gds: $(LAYOUT_SOURCES) lyncor/design/vin_reservoir.toml
+	$(call klayout,lyncor/layout/vin_reservoir.py)
+
+$(BUILD)/netlist/vin_reservoir.spice: $(NETLIST_SOURCES) lyncor/design/vin_reservoir.toml
+	$(PYTHON) -m lyncor.netlist.write vin_reservoir -o $@
+
+# guard rings and the substrate test cell
+$(RINGS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(LAYOUT_SOURCES) lyncor/design/rings.toml
+	$(call klayout,lyncor/layout/rings.py,-rd cell=$*)
+
+$(RINGS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(NETLIST_SOURCES) lyncor/design/rings.toml
+	$(PYTHON) -m lyncor.netlist.write $* --sizes lyncor/design/rings.toml -o $@
+
+$(BUILD)/gds/substrate_test.gds: $(LAYOUT_SOURCES) lyncor/design/rings.toml lyncor/design/substrate_test.toml
+	$(call klayout,lyncor/layout/substrate_test.py)
+
+$(BUILD)/gds/substrate_test_c.gds: $(LAYOUT_SOURCES) lyncor/design/rings.toml lyncor/design/substrate_test.toml
+	$(call klayout,lyncor/layout/substrate_test.py,-rd cell=substrate_test_c)
+
+$(BUILD)/netlist/substrate_test.spice: $(NETLIST_SOURCES) lyncor/design/substrate_test.toml
+	$(PYTHON) -m lyncor.netlist.write substrate_test -o $@
+
+$(BUILD)/netlist/substrate_test_c.spice: $(NETLIST_SOURCES) lyncor/design/substrate_test.toml
+	$(PYTHON) -m lyncor.netlist.write substrate_test --name substrate_test_c -o $@
 
 # sign-off, one configuration after the other
 signoff: layouts netlists

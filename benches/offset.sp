@@ -1,15 +1,15 @@
 * offset bench: adc_slice input offset by bisection
 
 * Both inputs are driven through what they see in the ADC. The tap side
-* has the ladder's Thevenin resistance at that tap and its 1 pF capacitor.
-* The VIN side has one fifteenth of the 15 pF reservoir behind fifteen
+* has the ladder's Thevenin resistance at that tap and its 1.5 pF capacitor.
+* The VIN side has one fifteenth of the 30 pF reservoir behind fifteen
 * times the 1 kOhm source, because fifteen slices kick VIN at once.
 * The second evaluation decides, so that the kick of the first has the
 * same residue on both inputs as in a running ADC.
 .param vcm=1.65 fclk=1e7 dv=0
 .param rsegment=1.25k tap='(vcm - 0.65) / 0.125'
-.param rtap='rsegment * tap * (16 - tap) / 16' ctap=1p
-.param rvin=15k cvin=1p
+.param rtap='rsegment * tap * (16 - tap) / 16' ctap=1.5p
+.param rvin=15k cvin=2p
 
 * The trip point moves by up to 2 mV with the time step at the default
 * reltol, so tighten it. Below 3e-5 it settles within 0.1 mV.

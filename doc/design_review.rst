@@ -31,12 +31,17 @@ Serious findings
    * - R2
      - Kickback on VIN, which feeds fifteen gates while each tap feeds one.
      - serious
-     - The offset bench drives VIN and the tap through the impedances that
-       they see in the ADC, and decides on the second evaluation, so that the
-       first kick leaves the same residue as in a running ADC. The VIN
-       reservoir and the kickback bench come with the ladder and the ADC top.
-     - Offset rows for the slice. Row vin_error and the ramp rows are pending
-       until the ADC top exists.
+     - The VIN reservoir is 30 pF (cap_cmim) and each tap holds at least
+       1.5 pF. A schematic study of fifteen slices on the ladder
+       (doc/analog_half.md) showed that the plan's 15:1 ratio fails at the
+       top tap (0.45 LSB at ff_hot), so the ratio is 20:1. The offset bench
+       drives VIN and the tap through the impedances that they see in the
+       ADC, and decides on the second evaluation, so that the first kick
+       leaves the same residue on both inputs as in a running ADC.
+     - Offset rows for the slice. The study's figures (worst 0.132 LSB) in
+       doc/analog_half.md and tests/test_kickback.py for the figures'
+       arithmetic. Row vin_error and the ramp rows are pending until the ADC
+       top exists.
    * - R3
      - CI time with the ramp at three corners, Monte Carlo and the DNL faults.
      - serious
@@ -62,10 +67,13 @@ Serious findings
      - Two grounds on one substrate are extracted as one net.
      - serious
      - The digital half lies under a GDS 16/0 box. adc_slice_boxed is the
-       slice under that box, and passes the kit's DRC with its DigiBnd rules,
-       LVS and extraction. The substrate test cell comes with the guard rings.
-     - drc, lvs and pex of adc_slice_boxed in flash_adc. The substrate_test
-       cell is pending.
+       slice under that box. substrate_test holds an NMOS and an rppd in
+       each of two p+ rings on VSSA and VSSD with the box over the VSSD
+       part. drc with the DigiBnd rules and lvs pass, and extraction with
+       parasitics = "c" gives two grounds. Magic's resistance extraction
+       ("rc") joins the two grounds, which stays open as a fault of the tool.
+     - drc, lvs and pex of adc_slice_boxed and substrate_test_c in
+       flash_adc. The pending row flash_adc:pex:substrate_test.
    * - R7
      - A miss in samples 3 to 40 only, and a locked file that did not match its
        configuration's name.
@@ -118,7 +126,9 @@ Minor findings
      - Row both_high in flash_adc.
    * - The slowest ladder mode was misquoted.
      - Basis corrected in the plan.
-     - Kickback bench, pending.
+     - The settling figure of the kickback study, 0.155 LSB at worst with
+       1.5 pF taps (doc/analog_half.md). The kickback bench on the top is
+       pending.
    * - The lowest tap decides late at ss_cold with extracted load.
      - The wider input pair of R1.
      - Row t_valid, pending with the ADC top.
@@ -130,7 +140,9 @@ Minor findings
      - CPU-minutes printed by .ci/run.
    * - The hidden-open check splits the substrate only on 60/0.
      - Part of the substrate test cell.
-     - substrate_test, pending.
+     - substrate_test with a 60/0 box in place of 16/0 gave "the ports VSSA
+       and VSSD are shorted" in lvs and pex (doc/analog_half.md), so the
+       16/0 box is kept.
 
 Second review of the plan
 -------------------------

@@ -5,7 +5,7 @@ import pytest
 from conftest import KIT, ROOT, figure, run_ngspice
 from lyncor.netlist import write
 
-# tt sample whose bisection offset is a few mV, so that a factor of two
+# tt sample whose bisection offset is about -11 mV, so that a factor of two
 # or a swapped sign stands far outside the tolerance
 SEED = 1
 MODELS = KIT / "libs.tech" / "ngspice" / "models"

@@ -50,3 +50,28 @@ def test_inverter_deck_uses_the_sizes():
     text = inverter_trip.deck(sizes, offset_study.corners()["tt"])
     n = sizes["skewed_inverter"]["n"]
     assert f"w={n['w']}u l={n['l']}u" in text
+
+
+def test_kickback_array_scales_the_capacitors():
+    from lyncor.analysis import kickback_study
+    netlist = kickback_study.array_netlist(1.5, 30)
+    lines = netlist.splitlines()
+    assert sum(line.startswith("XSLICE") and line.endswith(" adc_slice") for line in lines) == 15
+    assert netlist.count("XRESERVOIR VIN VSSA vin_reservoir") == 1
+    # 1.5 pF at tap 3 asks 332.1 um2, which the template draws in 23 fingers
+    assert "tap_cap: sg13_hv_nmos gate capacitor from TAP to VSSA, 23 fingers" in netlist
+    # four units of 7.5 pF at 1.5 fF/um2
+    assert netlist.count("cap_cmim w=70.710u l=70.710u") == 4
+
+
+def test_kickback_deck_sets_the_corner():
+    from lyncor.analysis import kickback_study
+    text = kickback_study.deck("* netlist", offset_study.corners()["ff_hot"])
+    assert "mos_ff" in text and "res_bcs" in text and "cap_bcs" in text
+    assert ".temp 125" in text and "VDDD vddd 0 3.6" in text
+    assert text.count("alterparam vlow") == len(kickback_study.PARKED)
+
+
+def test_kickback_figures_fail_on_missing_waves(tmp_path):
+    from lyncor.analysis import kickback_study
+    assert isinstance(kickback_study.run("* empty deck\n.end\n", tmp_path / "run", 3.3), str)

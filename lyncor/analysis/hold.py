@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lyncor.analysis.waves import WaveError, crossings, load as load_waves
+
 COLUMNS = ("time", "v(clk)", "v(t)", "v(xdut.s)", "v(xdut.r)", "v(xdut.q)", "v(xdut.qb)")
 
 # Droop is measured from this long after the falling clock edge, so that
@@ -17,49 +19,12 @@ DROOP_DELAY = 5e-9
 CLOCK_LOW = 0.1
 
 
-class HoldError(Exception):
+class HoldError(WaveError):
     pass
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise HoldError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise HoldError(f"{path}: empty")
-
-    # check header
-    header = lines[0].split()
-    if tuple(header) != COLUMNS:
-        raise HoldError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-
-    # parse rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise HoldError(f"{path}:{number}: {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise HoldError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-    if len(data) < 2 or not np.all(np.isfinite(data)):
-        raise HoldError(f"{path}: too few rows or a value that is not finite")
-    # ngspice writes a breakpoint's time twice, so equal times are kept
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise HoldError(f"{path}: time goes backwards")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    return time[index + 1]
+    return load_waves(path, COLUMNS, exact=True, error=HoldError)
 
 
 def figures(waves, vdd):

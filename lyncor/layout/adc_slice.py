@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
     ACTIV, DIGIBND, GATE_PAD_START, GATE_VIA_CENTER, METAL1, METAL1_SPACE, METAL1_WIDTH, METAL2, METAL2_WIDTH,
     METAL3, NWELL, PSD, STRIP_INSET, THICKGATEOX, TRACK_GAP, VIA_METAL1_HALF, VIA_PITCH, VIA_REACH, Mos, activ_width,
-    box, common_centroid_pair, extend_strip, gate_contact, label, metal2_riser, metal3_track, place_mos, snap,
-    stacked_via, strip_via, tap, via1, via2, wire,
+    box, common_centroid_pair, extend_strip, gate_contact, label, metal2_riser, metal3_track, new_cell, place_mos,
+    snap, stacked_via, strip_via, tap, via1, via2, wire, write_flat,
 )
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "adc_slice.toml"
@@ -446,24 +446,14 @@ def main():
     output = globals().get("output") or "build/gds/adc_slice.gds"
     boxed = str(globals().get("boxed") or "0") not in ("0", "false")
     name = "adc_slice_boxed" if boxed else "adc_slice"
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(name)
+    layout, top = new_cell(name)
     build(layout, top)
-
-    # flatten into one cell
-    top.flatten(-1, True)
-    for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
-        layout.delete_cell(index)
-    extent = top.dbbox()
     if boxed:
+        extent = top.dbbox()
         box(top, DIGIBND, extent.left, extent.bottom, extent.right, extent.top)
 
-    # write the GDS
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(output)
-    print(f"adc_slice: wrote {name}, {extent.width():.2f} x {extent.height():.2f} um, to {output}")
+    # flatten and write the GDS
+    write_flat(layout, top, output)
 
 
 main()

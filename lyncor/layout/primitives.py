@@ -1,6 +1,8 @@
 # SG13G2 layout primitives
 
 import dataclasses
+import tomllib
+from pathlib import Path
 
 import pya
 
@@ -19,6 +21,8 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 TEXT_PURPOSE = 25
 
 PCELLS = {"n": "nmosHV", "p": "pmosHV"}
@@ -53,6 +57,35 @@ VIA_METAL1_HALF = VIA_HALF + 0.01
 VIA_REACH = VIA_HALF + VIA_ENDCAP
 VIA_PITCH = METAL2_WIDTH + METAL2_SPACE
 TRACK_GAP = 2 * VIA_REACH + METAL3_SPACE
+
+
+def new_cell(name):
+    """A layout in the kit's units holding one top cell of that name."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout, layout.create_cell(name)
+
+
+def load_table(path, name):
+    """A cell's table of a sizes file."""
+    with open(path, "rb") as file:
+        sizes = tomllib.load(file)
+    if name not in sizes:
+        raise ValueError(f"{Path(path).name} has no table [{name}]")
+    return sizes[name]
+
+
+def write_flat(layout, top, output):
+    """Flatten the top cell, drop every other cell and write the GDS."""
+    top.flatten(-1, True)
+    for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
+        layout.delete_cell(index)
+    extent = top.dbbox()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(output)
+    print(f"{top.name}: wrote {extent.width():.2f} x {extent.height():.2f} um to {output}")
+    return extent
 
 
 def snap(value):
@@ -118,6 +151,17 @@ def tap(cell, kind, x, y, width, length):
     """Kit tie PCell (ptap1 or ntap1) with its Activ's lower left corner at (x, y)."""
     tie = cell.layout().create_cell(f"{kind}tap1", "SG13_dev", {"w": um(width), "l": um(length)})
     cell.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def resistor(layout, w, l):
+    """rppd PCell with the extent of its pSD and its two Metal1 terminals, bottom first."""
+    pcell = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)})
+    extent = pya.Region(pcell.begin_shapes_rec(layout.layer(*PSD))).bbox().to_dtype(layout.dbu)
+    metal = pya.Region(pcell.begin_shapes_rec(layout.layer(*METAL1))).merged()
+    terminals = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in metal.each()), key=lambda area: area.bottom)
+    if len(terminals) != 2:
+        raise ValueError(f"the rppd PCell drew {len(terminals)} Metal1 terminals")
+    return pcell, extent, terminals
 
 
 @dataclasses.dataclass

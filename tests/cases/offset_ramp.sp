@@ -1,12 +1,12 @@
 * offset by a slow ramp: second simulation for the bisection
 
 * Same input networks as benches/offset.sp. VIN - VREF rises by
-* 0.2 mV a cycle from -10 mV, and the first cycle that sets T gives
+* 0.2 mV a cycle from -20 mV, and the first cycle that sets T gives
 * the trip point.
-.param vcm=1.65 fclk=1e7 start=-10m rate=2k
+.param vcm=1.65 fclk=1e7 start=-20m rate=2k
 .param rsegment=1.25k tap='(vcm - 0.65) / 0.125'
-.param rtap='rsegment * tap * (16 - tap) / 16' ctap=1p
-.param rvin=15k cvin=1p
+.param rtap='rsegment * tap * (16 - tap) / 16' ctap=1.5p
+.param rvin=15k cvin=2p
 .options reltol=3e-5 noopiter gminsteps=0 srcsteps=0
 
 * supply and clock

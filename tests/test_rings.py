@@ -1,0 +1,201 @@
+"""Guard-ring generators and the guard-ring check"""
+import subprocess
+import sys
+
+import pya
+import pytest
+
+from lyncor.checks import rings as check
+from lyncor.layout import rings
+from lyncor.layout.primitives import ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, NWELL, PSD
+
+SIZES = rings.load_sizes()
+GRID = 0.005
+EXPECT = {"ring_pplus": ["pplus=1", "nwell=0"], "ring_nwell": ["pplus=0", "nwell=1"], "ring_double": ["pplus=1", "nwell=1"]}
+
+
+def build(tmp_path, name, *edits):
+    """Draw a ring cell, apply each edit to its rings, and write it to tmp_path."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    drawn = {ring.kind: ring for ring in rings.draw(cell, name, SIZES)}
+    for edit in edits:
+        edit(cell, drawn)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def run(path, name, expect, capsys):
+    """Exit code and printed lines of the check run in-process."""
+    arguments = [str(path), "--cell", name]
+    for item in expect:
+        arguments += ["--expect", item]
+    code = check.main(arguments)
+    return code, capsys.readouterr().out.splitlines()
+
+
+def faults(lines):
+    counts = [line for line in lines if line.startswith("faults = ")]
+    assert len(counts) == 1, lines
+    return int(counts[0].split("=")[1])
+
+
+def erase(cell, layer, area):
+    """Remove a layer's shapes inside a box, cutting those that cross its edge."""
+    shapes = cell.shapes(cell.layout().layer(*layer))
+    kept = pya.Region(shapes) - pya.Region(area.to_itype(cell.layout().dbu))
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def gap(kind, layer):
+    """A cut one grid step wide across the bottom side of a ring, through one layer."""
+    def edit(cell, drawn):
+        ring = drawn[kind]
+        x = ring.hole.center().x
+        margin = ring.outer.bottom - ring.extent.bottom
+        erase(cell, layer, pya.DBox(x, ring.extent.bottom - 0.1, x + GRID, ring.hole.bottom + margin))
+    return edit
+
+
+def band(ring, side):
+    """A side of a ring's Activ, without the corner squares."""
+    outer, hole = ring.outer, ring.hole
+    return {
+        "bottom": pya.DBox(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top": pya.DBox(hole.left, hole.top, hole.right, outer.top),
+        "left": pya.DBox(outer.left, hole.bottom, hole.left, hole.top),
+        "right": pya.DBox(hole.right, hole.bottom, outer.right, hole.top),
+    }[side]
+
+
+def bare(kind, side, layer=CONT):
+    def edit(cell, drawn):
+        erase(cell, layer, band(drawn[kind], side))
+    return edit
+
+
+def single_contact(kind, overhang):
+    """Leave the bottom side one contact at the Activ's outer edge, pushed out by overhang."""
+    def edit(cell, drawn):
+        ring = drawn[kind]
+        bare(kind, "bottom")(cell, drawn)
+        x = ring.hole.center().x
+        bottom = ring.outer.bottom - overhang
+        shapes = cell.shapes(cell.layout().layer(*CONT))
+        shapes.insert(pya.DBox(x, bottom, x + CONT_SIZE, bottom + CONT_SIZE))
+        cell.shapes(cell.layout().layer(*METAL1)).insert(pya.DBox(x, bottom, x + CONT_SIZE, bottom + CONT_SIZE))
+    return edit
+
+
+@pytest.mark.parametrize("name", list(EXPECT))
+def test_good_rings(tmp_path, capsys, name):
+    code, lines = run(build(tmp_path, name), name, EXPECT[name], capsys)
+    assert code == 0
+    assert faults(lines) == 0
+    assert sum("contacted on all four sides" in line for line in lines) == sum(int(item[-1]) for item in EXPECT[name])
+
+
+@pytest.mark.parametrize("name, kind, layer", [
+    ("ring_pplus", "pplus", ACTIV), ("ring_pplus", "pplus", PSD), ("ring_nwell", "nwell", NWELL),
+    ("ring_nwell", "nwell", ACTIV), ("ring_double", "pplus", PSD), ("ring_double", "nwell", NWELL),
+])
+def test_gap_of_one_grid_step(tmp_path, capsys, name, kind, layer):
+    code, lines = run(build(tmp_path, name, gap(kind, layer)), name, EXPECT[name], capsys)
+    assert code == 0
+    assert faults(lines) == 1
+    assert any(f"{kind} rings not found closed" in line for line in lines)
+
+
+@pytest.mark.parametrize("kind", ["pplus", "nwell"])
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_uncontacted_side(tmp_path, capsys, kind, side):
+    name = f"ring_{kind}"
+    code, lines = run(build(tmp_path, name, bare(kind, side)), name, EXPECT[name], capsys)
+    assert code == 0
+    assert faults(lines) == 1
+    assert any(f"no contact on the {side} side" in line for line in lines)
+
+
+def test_contacts_without_metal1(tmp_path, capsys):
+    code, lines = run(build(tmp_path, "ring_pplus", bare("pplus", "left", METAL1)), "ring_pplus", EXPECT["ring_pplus"], capsys)
+    assert faults(lines) == 1
+
+
+@pytest.mark.parametrize("overhang, count", [(0.0, 0), (GRID, 1)])
+def test_contact_just_inside_and_just_past_the_activ(tmp_path, capsys, overhang, count):
+    path = build(tmp_path, "ring_pplus", single_contact("pplus", overhang))
+    code, lines = run(path, "ring_pplus", EXPECT["ring_pplus"], capsys)
+    assert faults(lines) == count
+
+
+def test_gate_over_the_ring_is_no_tie(tmp_path, capsys):
+    def gate(cell, drawn):
+        ring = drawn["pplus"]
+        x = ring.hole.center().x
+        cell.shapes(cell.layout().layer(*GATPOLY)).insert(pya.DBox(x, ring.outer.bottom - 0.2, x + 0.5, ring.hole.bottom + 0.2))
+    code, lines = run(build(tmp_path, "ring_pplus", gate), "ring_pplus", EXPECT["ring_pplus"], capsys)
+    assert faults(lines) == 1
+
+
+def test_two_faults_in_one_layout(tmp_path, capsys):
+    path = build(tmp_path, "ring_double", bare("pplus", "right"), gap("nwell", NWELL))
+    code, lines = run(path, "ring_double", EXPECT["ring_double"], capsys)
+    assert faults(lines) == 2
+
+
+def test_expected_ring_missing(tmp_path, capsys):
+    code, lines = run(build(tmp_path, "ring_pplus"), "ring_pplus", ["pplus=1", "nwell=1"], capsys)
+    assert code == 0
+    assert faults(lines) == 1
+
+
+def test_one_ring_short_of_either_kind(tmp_path, capsys):
+    path = build(tmp_path, "ring_double")
+    for expect in (["pplus=2", "nwell=1"], ["pplus=1", "nwell=2"]):
+        assert faults(run(path, "ring_double", expect, capsys)[1]) == 1
+
+
+def cannot_run(arguments):
+    """Run the check as signoff does; it must fail without a faults line."""
+    result = subprocess.run([sys.executable, "-m", "lyncor.checks.rings", *arguments], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "faults" not in result.stdout
+
+
+def test_missing_gds(tmp_path):
+    cannot_run([str(tmp_path / "none.gds"), "--cell", "ring_pplus", "--expect", "pplus=1"])
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(bytes([0x5a, 0x03, 0xf1, 0x00, 0x9c, 0x47, 0x11, 0xe0, 0x2b, 0x7d]))
+    cannot_run([str(path), "--cell", "ring_pplus", "--expect", "pplus=1"])
+
+
+def test_missing_cell(tmp_path):
+    cannot_run([str(build(tmp_path, "ring_pplus")), "--cell", "ring_nwell", "--expect", "pplus=1"])
+
+
+@pytest.mark.parametrize("expect", [[], ["pplus"], ["pplus=one"], ["ptap=1"], ["pplus=-1"], ["pplus=1", "pplus=1"]])
+def test_missing_or_malformed_expect(tmp_path, expect):
+    arguments = [str(build(tmp_path, "ring_pplus")), "--cell", "ring_pplus"]
+    for item in expect:
+        arguments += ["--expect", item]
+    cannot_run(arguments)
+
+
+@pytest.mark.parametrize("name, expect", [("ring_pplus", "pplus=0"), ("ring_double", "nwell=0")])
+def test_more_rings_than_expected(tmp_path, name, expect):
+    cannot_run([str(build(tmp_path, name)), "--cell", name, "--expect", expect])
+
+
+def test_command_line_on_a_good_ring(tmp_path):
+    path = build(tmp_path, "ring_double")
+    result = subprocess.run([sys.executable, "-m", "lyncor.checks.rings", str(path), "--cell", "ring_double",
+                             "--expect", "pplus=1", "--expect", "nwell=1"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "faults = 0"

@@ -6,9 +6,12 @@ with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). It works from -40 °C to
 from the Python sources here, and every block is judged on its extracted
 netlist by `signoff run`.
 
-The first block is the comparator slice, adc_slice. It contains a StrongARM
-comparator, two skewed inverters, the six-transistor stacked S-R latch and an
-output inverter pair. doc/comparator.md gives its sizing and its figures.
+The comparator slice, adc_slice, contains a StrongARM comparator, two skewed
+inverters, the six-transistor stacked S-R latch and an output inverter pair.
+doc/comparator.md gives its sizing and its figures. The parts of the analog
+half are the rppd reference ladder, the MOS tap capacitors, the cap_cmim
+reservoir on VIN and the guard rings, and substrate_test shows how two grounds
+share one substrate. doc/analog_half.md gives their sizing and figures.
 
 ## Set-up and use
 
@@ -31,7 +34,7 @@ of each sign-off run.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
 | KLayout with the SG13_dev PCells | the layout generators, run as `klayout -zz -r` |
 | ngspice with the kit's OSDI models | the benches and the unit tests that simulate |
-| Python 3.11 with numpy, scipy, jinja2, pytest | netlist writer, post scripts, studies, tests |
+| Python 3.11 with numpy, scipy, jinja2, pytest, klayout | netlist writer, post scripts, studies, the guard-ring check, tests |
 
 `signoff` is a tool that the project needs. A block is signed off only when
 the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN means that every
@@ -53,7 +56,7 @@ every run uses one thread while the runs go in parallel.
 
 | Configuration | File | Cells |
 |---|---|---|
-| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed |
+| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c |
 
 The locked specification is copied into signoff/ unchanged (the files
 *.limits.toml). The flash_adc configuration is named flash_adc-$mc and
@@ -63,6 +66,14 @@ runs the 40 of a release.
 
 adc_slice_boxed is adc_slice under a GDS 16/0 box, as it sits in the digital
 half of the ADC, so that the kit's DigiBnd rules are checked on it too.
+substrate_test_c is substrate_test extracted with parasitics = "c", because
+Magic's resistance extraction joins the two grounds of substrate_test (an open
+item of the tool in signoff/pending).
+
+The guard-ring check reads a GDS and prints `faults = N` for the rings of one
+cell, for example:
+
+    python3 -m lyncor.checks.rings build/gds/ring_double.gds --cell ring_double --expect pplus=1 --expect nwell=1
 
 signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item

@@ -113,12 +113,13 @@ VIN must exceed the tap by that much to set T.
 
 Both inputs are driven through what they see in the ADC. The tap side has the
 ladder's Thevenin resistance at that tap (1.17 kΩ at the end taps, 5 kΩ in
-the middle, from 1.25 kΩ segments) and the 1 pF tap capacitor. The VIN side
-has 1 pF behind 15 kΩ, which is one fifteenth of the 15 pF reservoir behind
+the middle, from 1.25 kΩ segments) and the 1.5 pF tap capacitor. The VIN side
+has 2 pF behind 15 kΩ, which is one fifteenth of the 30 pF reservoir behind
 fifteen times the 1 kΩ source, because all fifteen slices kick VIN at once.
+doc/analog_half.md gives the sizing of the two capacitors.
 
 Each trial runs two clock cycles and reads T after the second evaluation. The
-first evaluation leaves a kickback residue on both inputs, which the 15 ns
+first evaluation leaves a kickback residue on both inputs, which the 30 ns
 time constant of the VIN side has not removed by the next edge. A single
 evaluation from the operating point missed that residue. In a probe of seeds
 1 to 5 at tt and 1.65 V it read about 2.9 mV more positive than a slow ramp of
@@ -138,7 +139,8 @@ outside the range, an inverted output and a half-rail output).
 tests/test_offset_ramp.py runs the transistor netlist at tt, seed 1 and 1.65 V
 twice, once with the bisection and once with a slow ramp of VIN - VREF
 (0.2 mV a cycle, tests/cases/offset_ramp.sp), and requires the two to agree
-within 0.25 mV. They gave -4.59 mV and -4.49 mV.
+within 0.25 mV. With the 1.5 pF tap and the 2 pF VIN share they gave
+-10.84 mV and -11.09 mV.
 
 ## Hold bench
 
@@ -212,41 +214,45 @@ LVS and extraction in the same configuration.
 
 These figures come from `signoff run signoff/flash_adc.toml` on the netlist
 that signoff extracts from the layout with parasitics = "rc", 40 samples with
-fixed seeds at each corner and common mode. The run's report is
+fixed seeds at each corner and common mode, in the run that brought the
+1.5 pF taps and the 30 pF reservoir into the offset bench (9.0 minutes and
+66.6 CPU-minutes on 8 cores). The run's report is
 build/signoff/flash_adc-short/report.json.
 
 | Corner | vcm (V) | Mean (mV) | Sigma (mV) | Mean ± 3 sigma (mV) |
 |---|---|---|---|---|
-| tt | 0.775 | 2.98 | 2.35 | -4.1 to 10.0 |
-| tt | 1.65 | -2.21 | 3.00 | -11.2 to 6.8 |
-| tt | 2.525 | -4.87 | 5.52 | -21.4 to 11.7 |
-| ff_hot | 0.775 | 2.45 | 2.47 | -5.0 to 9.9 |
-| ff_hot | 1.65 | -2.63 | 3.47 | -13.0 to 7.8 |
-| ff_hot | 2.525 | -5.37 | 6.43 | -24.7 to 13.9 |
-| ss_cold | 0.775 | 3.57 | 2.32 | -3.4 to 10.5 |
-| ss_cold | 1.65 | -1.89 | 2.84 | -10.4 to 6.6 |
-| ss_cold | 2.525 | -4.50 | 5.35 | -20.6 to 11.6 |
+| tt | 0.775 | -0.51 | 2.35 | -7.6 to 6.5 |
+| tt | 1.65 | -8.04 | 2.99 | -17.0 to 0.9 |
+| tt | 2.525 | -13.27 | 5.47 | -29.7 to 3.1 |
+| ff_hot | 0.775 | -1.71 | 2.47 | -9.1 to 5.7 |
+| ff_hot | 1.65 | -9.18 | 3.47 | -19.6 to 1.2 |
+| ff_hot | 2.525 | -14.78 | 6.39 | -34.0 to 4.4 |
+| ss_cold | 0.775 | 0.64 | 2.32 | -6.3 to 7.6 |
+| ss_cold | 1.65 | -7.19 | 2.82 | -15.6 to 1.3 |
+| ss_cold | 2.525 | -12.15 | 5.33 | -28.1 to 3.8 |
 
-The worst case is ff_hot at the top tap, with a sigma of 6.43 mV against
-12 mV and -24.7 mV against -36 mV. The means agree with the schematic within
-1.2 mV. The sigmas lie up to 20 % below the schematic's. The extracted
-netlist holds two more devices (the dummies) in another order, so a seed
-draws another sample than on the schematic, and a sigma from 40 samples is
-known to about ±11 %.
+The worst case is ff_hot at the top tap, with a sigma of 6.39 mV against
+12 mV and -34.0 mV against -36 mV. The sigmas are the same as with the former
+1 pF tap and 1 pF VIN share (6.43 mV at the same point), but the means at
+1.65 V and 2.525 V moved by about -7 mV to -9 mV. The 30 ns time constant of
+the VIN side leaves more of the previous cycle's kick on VIN at the next edge
+than the 15 ns of before, and the kickback study shows a residue of the same
+size in the ADC. The plan's 10 mV budget for the systematic offset is
+exceeded by up to 4.8 mV, and the mean ± 3 sigma row now holds with 2.0 mV
+to spare.
 
 The hold bench gives no flip and no cycle with S and R high together at any
 corner, nor in any of the 40 samples at tt.
 
 | Corner | flips | both_high | droop_mv |
 |---|---|---|---|
-| tt | 0 | 0 | 35.1 |
-| ff_hot | 0 | 0 | 96.5 |
+| tt | 0 | 0 | 34.6 |
+| ff_hot | 0 | 0 | 95.3 |
 | ss_cold | 0 | 0 | 3.4 |
-| tt, 40 samples | 0 in each | 0 in each | 41.6 at most |
+| tt, 40 samples | 0 in each | 0 in each | 41.0 at most |
 
 The droop is the recovery of the held-low node from its undershoot below
-ground, which is fastest at 125 °C. At ff_hot the held-low node never rises
-above 3 mV during a precharge.
+ground, which is fastest at 125 °C.
 
 The fault half_width_input_offset (tests/faults/half_width_input_offset.patch)
 draws the four VIN-side input fingers at 2 µm instead of 4 µm, in both the

@@ -1,0 +1,256 @@
+# Reference ladder, capacitors and guard rings
+
+The analog half of the ADC holds the reference ladder, a MOS capacitor on each
+tap, the cap_cmim reservoir on VIN, and the guard rings around them. Each part
+is drawn by its own generator and signed off on its own in the flash_adc
+configuration, before the ADC top places them. substrate_test shows how the
+top keeps two grounds (VSSA and VSSD) on one substrate.
+
+| Cell | Ports | Contents | Size (µm) | Extraction |
+|---|---|---|---|---|
+| ladder | VREFN TAP1 … TAP15 VREFP VSSA | 16 rppd segments and 2 dummies, ptap rail | 6.63 × 316.68 | "c" |
+| tap_cap | TAP VSSA | 23 sg13_hv_nmos gate fingers, taps 3 to 15 | 33.28 × 16.63 | "rc" |
+| tap_cap_1 | TAP VSSA | 26 fingers, tap 1 | 37.42 × 16.98 | "rc" |
+| tap_cap_2 | TAP VSSA | 24 fingers, tap 2 | 34.66 × 16.54 | "rc" |
+| vin_reservoir | VIN VSSA | 4 cap_cmim of 70.7 × 70.7 µm | 143.80 × 143.80 | "c" |
+| ring_pplus | VSSA RES | p+ ring around one rppd | 21.06 × 21.06 | "c" |
+| ring_nwell | VDDA PLUS MINUS | n-well ring around one cap_cmim | 23.24 × 23.24 | "c" |
+| ring_double | VSSA VDDA RES | p+ ring inside an n-well ring, around one rppd | 27.48 × 27.48 | "c" |
+| substrate_test | VSSA VSSD GATE_A DRAIN_A RES_A GATE_D DRAIN_D RES_D | an NMOS and an rppd in each of two p+ rings | 19.34 × 9.52 | "rc" (open, see below) |
+| substrate_test_c | as substrate_test | the same layout | 19.34 × 9.52 | "c" |
+
+The sizes are kept in lyncor/design/ladder.toml, tap_cap.toml,
+vin_reservoir.toml, rings.toml and substrate_test.toml, which the layout
+generators and the netlist templates both read.
+
+## Ladder
+
+The ladder is a column of 16 equal rppd segments (w = 2 µm, l = 9.4 µm, b = 0)
+from VREFN to VREFP, with one more segment below VREFN and one above VREFP as
+dummies. Both ends of a dummy are tied to its end tap, so it carries no
+current. Each segment gets the PCell's own l, so LVS and simulation see the
+same resistor. The kit's model adds 17.5 Ω of head resistance at each end and
+widens the body by 12 nm, which gives 1249.7 Ω a segment at tt, where
+260 Ω/sq alone would have asked for l = 9.6 µm.
+
+The taps leave the column on Metal1 at a pitch of 18 µm, because the
+comparator slices (17.18 µm tall) stack at the same pitch beside them. TAPk
+sits k × 18 µm above VREFN. A ptap rail on VSSA runs the full height on the
+left and ties the resistors' substrate.
+
+The ladder bench (benches/ladder.sp) drives 2.65 V and 0.65 V from ideal
+sources and prints the current from VREFP and the worst tap error against
+VREFN + k × 125 mV. On the extracted ladder (`signoff sim signoff/flash_adc.toml
+ladder --corner NAME`) it gave:
+
+| Corner | Current (µA) | Worst tap error (LSB) |
+|---|---|---|
+| tt | 100.02 | 1.2e-5 |
+| ff_hot | 108.94 | 1.4e-5 |
+| ss_cold | 91.87 | 1.2e-5 |
+
+The ff_hot figure is 2.9 µA above the 106 µA that the IDD budget assumes. The
+kit gives 234 Ω/sq (bcs) and 286 Ω/sq (wcs) against 260 Ω/sq, plus a
+temperature coefficient of 170 ppm/K. Under rppd mismatch, 40 samples at tt
+gave a worst tap error of 0.0056 LSB to 0.0178 LSB (sigma 0.0027 LSB), so the
+ladder's share of INL is up to about 0.02 LSB, not the 0.01 LSB of the plan.
+The stretch rows ladder_current and ladder_tap_error_mc print both figures in
+every sign-off run.
+
+tests/test_ladder.py compares the simulated current with the hand calculation
+from rsh, w, l and the head resistance (within 2 %), and the tap error of a
+ladder with one segment 20 % longer or shorter with its hand calculation.
+
+## Tap capacitors
+
+Each tap has an sg13_hv_nmos gate capacitor to VSSA, drawn by the MOS-cap
+filler (lyncor/layout/moscap.py). The gates are joined by a poly bar and a
+Metal1 strap (TAP) along the top, and every source and drain strip runs down
+to a ptap rail (VSSA) along the bottom. Fingers are 14.8 µm wide, the widest
+that keeps the cell within 17 µm of height, and 1 µm long. The short channel
+charges in about 0.05 ns even 50 mV above threshold at ss_cold, which the
+kit's quasi-static model does not show.
+
+The lowest taps sit near threshold at ss_cold, so each cell is sized from the
+least capacitance that the C-V curve gives at its own tap over the three
+corners. `python3 -m lyncor.analysis.moscap_cv --w 14.8 --l 1 --target
+1.5e-12` sweeps one finger at 1 MHz and gave, in fF/µm² of gate area:
+
+| Gate (V) | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| 0.65 | 3.542 | 4.206 | 2.273 |
+| 0.775 (tap 1) | 4.259 | 4.514 | 3.900 |
+| 0.9 (tap 2) | 4.521 | 4.682 | 4.354 |
+| 1.025 (tap 3) | 4.652 | 4.787 | 4.517 |
+| 1.65 (tap 8) | 4.879 | 5.018 | 4.739 |
+| 2.525 (tap 15) | 4.968 | 5.125 | 4.815 |
+
+Above about 1 V the curve lies within 4 % of the oxide's 4.65 fF/µm² (toxo =
+7.43 nm in the model card), which tests/test_moscap_cv.py checks at 3.3 V. For
+1.5 pF at every corner this gives 384.6 µm² for tap 1 (tap_cap_1), 344.5 µm²
+for tap 2 (tap_cap_2) and 332.1 µm² for taps 3 to 15 (tap_cap, sized at
+tap 3, the lowest of them). At tt and ff_hot every tap holds more than
+1.5 pF, up to 1.70 pF at tap 15 at ff_hot.
+
+## VIN reservoir
+
+vin_reservoir is four cap_cmim units of 70.7 × 70.7 µm in a 2 × 2 grid, 30 pF
+between VIN and VSSA. The top plates (PLUS, TopMetal1) are joined in
+TopMetal1 and the bottom plates (MINUS) in one Metal5 plane. The cell has no
+substrate tie, so Magic puts the plates' substrate capacitance on an untied
+node, which signoff ties to ground. In the ADC the reservoir can sit over the
+tap capacitors, because it uses only Metal5 and above.
+
+## Sizing from kickback
+
+At each rising edge every comparator's tail node falls by about 1 V, and the
+input gates couple that step onto VIN and the taps. VIN feeds fifteen gates
+and a tap feeds one, so VIN gets a reservoir many times a tap's capacitance,
+and the kick is then nearly common mode. The two were sized together with
+`python3 -m lyncor.analysis.kickback_study`, which builds fifteen schematic
+adc_slice instances on the ladder, the tap capacitors and the reservoir from
+the cells' own templates, scales the capacitors, and runs one ngspice session
+a case and corner:
+
+- VIN toggles between 0.65 V and 2.65 V through 1 kΩ, 5 ns after each of six
+  rising edges. settle_lsb is the worst tap error 1 ns before edges 2 to 6,
+  against the tap's level before edge 1.
+- VIN is then parked 1 mV above tap 1, 8 and 15 in turn for three edges.
+  vin_error_lsb is the change of VIN - tap k from 1 ns before edges 2 and 3 to
+  the moment comparator k decides (S or R crossing VDD/2). The input error is
+  the distance of VIN - tap k at that moment from its undisturbed 1 mV, so it
+  also holds what earlier kicks left on VIN and on the tap.
+
+lyncor/analysis/kickback.py derives the figures. tests/test_kickback.py checks
+them on hand-made waveforms (the edge before or after, the worst tap and edge
+in both orders, a residue before the edge, an undecided comparator, a missing
+node) and against an ngspice run in which known charges land on 15 pF and
+1 pF, where the hand calculation gives 0.032 LSB.
+
+The table was made with `python3 -m lyncor.analysis.kickback_study --tap 1,1.5
+--ratio 15,18,20 --jobs 8`. All figures are in LSB.
+
+| Tap (pF) | Reservoir (pF) | Corner | settle | vin_error tap 1 | tap 8 | tap 15 | input error tap 1 | tap 8 | tap 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 15 | tt | 0.157 | 0.085 | 0.044 | 0.290 | 0.102 | 0.162 | 0.278 |
+| 1 | 15 | ff_hot | 0.160 | 0.145 | 0.113 | 0.446 | 0.162 | 0.239 | 0.440 |
+| 1 | 15 | ss_cold | 0.155 | 0.041 | 0.014 | 0.185 | 0.057 | 0.101 | 0.168 |
+| 1 | 18 | tt | 0.157 | 0.060 | 0.035 | 0.181 | 0.073 | 0.076 | 0.154 |
+| 1 | 18 | ff_hot | 0.160 | 0.104 | 0.025 | 0.311 | 0.117 | 0.138 | 0.289 |
+| 1 | 18 | ss_cold | 0.156 | 0.027 | 0.080 | 0.146 | 0.041 | 0.028 | 0.117 |
+| 1 | 20 | tt | 0.157 | 0.046 | 0.074 | 0.139 | 0.057 | 0.032 | 0.104 |
+| 1 | 20 | ff_hot | 0.160 | 0.071 | 0.027 | 0.251 | 0.081 | 0.084 | 0.219 |
+| 1 | 20 | ss_cold | 0.156 | 0.016 | 0.116 | 0.017 | 0.028 | 0.019 | 0.023 |
+| 1.5 | 22.5 | tt | 0.149 | 0.064 | 0.039 | 0.197 | 0.069 | 0.126 | 0.150 |
+| 1.5 | 22.5 | ff_hot | 0.155 | 0.105 | 0.091 | 0.301 | 0.110 | 0.187 | 0.258 |
+| 1.5 | 22.5 | ss_cold | 0.144 | 0.037 | 0.005 | 0.117 | 0.043 | 0.081 | 0.073 |
+| 1.5 | 27 | tt | 0.149 | 0.034 | 0.018 | 0.089 | 0.037 | 0.066 | 0.036 |
+| 1.5 | 27 | ff_hot | 0.155 | 0.063 | 0.027 | 0.210 | 0.064 | 0.113 | 0.156 |
+| 1.5 | 27 | ss_cold | 0.144 | 0.021 | 0.052 | 0.016 | 0.025 | 0.029 | 0.038 |
+| 1.5 | 30 | tt | 0.149 | 0.024 | 0.046 | 0.034 | 0.026 | 0.036 | 0.025 |
+| 1.5 | 30 | ff_hot | 0.155 | 0.048 | 0.011 | 0.132 | 0.048 | 0.075 | 0.072 |
+| 1.5 | 30 | ss_cold | 0.143 | 0.014 | 0.076 | 0.030 | 0.018 | 0.010 | 0.083 |
+
+The plan's 15:1 ratio fails at the top tap. With VIN near 2.525 V the
+VIN-side devices of the fourteen other comparators run in strong inversion
+and take more charge from VIN than one balanced device takes from tap 15,
+and tap 15 (1.17 kΩ to the ladder's end) recovers faster than VIN (1 kΩ
+into the whole reservoir). A larger ratio helps the top tap, and ff_hot
+(bcs capacitors) is the worst corner. At tap 8 the change up to the decision
+grows with the ratio at ss_cold, while the input error falls. 1.5 pF a tap and
+30 pF on VIN leave the worst case at 0.132 LSB (ff_hot, tap 15) against the
+own row's 0.25 LSB, the settling at 0.155 LSB against the stretch row's
+0.25 LSB, and the lowest input error of the cases tried, 0.083 LSB at worst.
+The larger reservoir recovers more slowly through the 1 kΩ source (30 ns),
+which shows in the offset rows of the slice (doc/comparator.md). The MOS
+gate area is about 5,000 µm² in all, and the reservoir about 20,700 µm², over
+the tap capacitors.
+
+A first sweep modelled each tap capacitor as one wide finger (w up to 332 µm)
+and read up to 0.29 LSB at tap 8, in a different order of cases. The kit's
+model gives such a finger a gate resistance of 572 Ω, against 36 Ω for the
+same width in 23 fingers (AC probe at 1.65 V), which slows the capacitor at
+the nanosecond scale. Only the sweep above, with the cells' own fingers,
+counts.
+
+The offset bench (benches/offset.sp) models the two inputs of one slice after
+these sizes: 1.5 pF on the tap, and one fifteenth of the reservoir (2 pF)
+behind fifteen times the 1 kΩ source on VIN.
+
+These figures are schematic. The kickback bench on the extracted ADC top
+(row vin_error and the stretch row kickback) comes with the top.
+
+## Guard rings
+
+The rings are drawn from plain boxes by lyncor/layout/rings.py, so that the
+same code draws them in KLayout and in the tests. Each ring is an Activ frame
+with Metal1 over it and rows of contacts along all four sides, at a pitch of
+0.36 µm.
+
+| Ring | Tie | Width (µm) | Notes |
+|---|---|---|---|
+| p+ | Activ under pSD, on VSSA | 0.5 | pSD 0.03 µm past the Activ |
+| n-well | Activ in NWell, on VDDA | 1.0 | NWell 0.62 µm and nBuLay 0.24 µm past the Activ, as the kit's ntap1 draws it |
+| double | p+ ring inside the n-well ring | | 1.0 µm from the p+ Activ to the NWell |
+
+The three ring cells enclose a 20 × 20 µm area. signoff's LVS refuses a
+schematic that holds no device, so each ring cell also encloses one device
+for LVS to match: an rppd segment with one end on VSSA in ring_pplus and
+ring_double, and a 10 × 10 µm cap_cmim in ring_nwell, whose inside has no
+substrate tie.
+
+## Guard-ring check
+
+lyncor/checks/rings.py reads a GDS, flattens one cell, and counts faults in
+its guard rings:
+
+    python3 -m lyncor.checks.rings build/gds/ring_double.gds --cell ring_double --expect pplus=1 --expect nwell=1
+
+| Rule | Fault |
+|---|---|
+| Tie diffusion is Activ that no GatPoly touches. A p+ ring is tie diffusion under pSD and out of NWell, an n-well ring tie diffusion in NWell and out of pSD. | |
+| A ring is closed when its diffusion encloses a hole, and for an n-well ring when its NWell also encloses a hole inside that one. | each expected ring not found closed |
+| Each closed ring has four sides, the bands between its outer edge and its hole without the corner squares. | each side with no contact that lies inside the diffusion and under Metal1 |
+
+It prints a line for each ring and then `faults = N`, which a command bench
+named rings turns into the figure rings.faults. It exits with 1 and prints no
+count for a missing or unreadable GDS, a missing cell, or more closed rings of
+a kind than expected, and with 2 for a missing or malformed --expect. A gap
+one grid step (5 nm) wide in the Activ, the pSD or the NWell opens a ring.
+Only the rings of the kinds named with --expect are judged. A gap in the
+Metal1 alone is not a fault, because the contacts on each side still reach
+the ring.
+
+tests/test_rings.py builds the three rings in a temporary GDS and checks a
+clean ring of each kind, a one-step gap in each layer, each side without
+contacts in turn, a side whose contacts lack Metal1, two faults at once, a
+ring that is not there, and a missing or garbled GDS. On the built ring cells
+and on substrate_test (two p+ rings) the check reports no fault.
+
+## Two grounds on one substrate
+
+VSSA and VSSD both tap the p-substrate. substrate_test holds an analog part in
+a p+ ring on VSSA and a digital part in a p+ ring on VSSD, 3 µm apart, each
+with an sg13_hv_nmos (source and bulk on its ground) and an rppd segment (one
+end on its ground). A GDS 16/0 box covers the whole digital part, ring
+included, and nothing of the analog part. Magic reads that box as DIGITALID
+and extracts the substrate under it as a net of its own, and the kit's
+KLayout DRC deck checks it as DigiBnd.
+
+| Form | drc | lvs | pex |
+|---|---|---|---|
+| 16/0 box, "c" (substrate_test_c) | pass, DigiBnd rules NW.f1.digibnd and Cnt.c.digibnd run | pass, 4 devices and 8 ports | pass, VSSA and VSSD are two nets and each device's bulk is on its own ground |
+| 16/0 box, "rc" (substrate_test) | pass | pass | fails: "Magic changed the circuit: 7 nets in the layout, 8 in the schematic" |
+| no box, "c" or "rc" | pass | fails: "the ports VSSA and VSSD are shorted (that net is the substrate's)" | fails the same way |
+| 60/0 box in place of 16/0 | pass | fails as without a box | fails as without a box |
+
+The "rc" failure is Magic's resistance extraction, which does not keep the
+DIGITALID split that its plain extraction keeps. Its output ties VSSA to
+nodes of the VSSD network through 0.42 Ω and 1.1 Ω. It failed the same way
+with only the NMOS, with only the rppd, with the box grown by 1 µm or shrunk
+by 0.5 µm, and with the parts 23 µm apart. signoff/pending keeps
+flash_adc:pex:substrate_test open as a fault of the tool, and
+substrate_test_c, the same layout extracted with "c", stands in for it.
+
+For the ADC top this means that a layout with MOS devices and two grounds
+extracts today only with parasitics = "c".
