@@ -1,5 +1,4 @@
 """Tap capacitors, MOS-cap filler and VIN reservoir"""
-import os
 import re
 import subprocess
 import sys
@@ -9,6 +8,7 @@ import jinja2
 import pya
 import pytest
 
+from conftest import run_layout
 from lyncor.netlist import write
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,21 +16,7 @@ sys.path.insert(0, str(ROOT / "lyncor" / "layout"))
 
 import moscap  # noqa: E402
 
-KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 DEVICE = re.compile(r"^XMCAP_\d+ VSSA TAP VSSA VSSA sg13_hv_nmos w=([\d.]+)u l=([\d.]+)u ng=1$")
-
-
-def run_layout(script, name, output, sizes=None):
-    """Run a layout script under klayout; returns its exit code and output."""
-    command = ["klayout", "-zz", "-r", str(ROOT / "lyncor" / "layout" / script), "-rd", f"cell={name}",
-               "-rd", f"output={output}"]
-    if sizes:
-        command += ["-rd", f"sizes={sizes}"]
-    # Give each run its own TMPDIR, because the kit's PCell library writes fixed file names there as it loads.
-    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=str(Path(output).parent))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    print(result.stdout + result.stderr)
-    return result.returncode, result.stdout + result.stderr
 
 
 def layer_area(path, layers):

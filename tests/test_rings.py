@@ -5,6 +5,7 @@ import sys
 import pya
 import pytest
 
+from conftest import run_layout
 from lyncor.checks import rings as check
 from lyncor.layout import rings
 from lyncor.layout.primitives import ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, NWELL, PSD
@@ -199,3 +200,15 @@ def test_command_line_on_a_good_ring(tmp_path):
                              "--expect", "pplus=1", "--expect", "nwell=1"], capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.splitlines()[-1] == "faults = 0"
+
+
+@pytest.mark.parametrize("name", list(EXPECT))
+def test_ring_cells_with_their_enclosed_device(tmp_path, capsys, name):
+    print(f"drawing {name} with its device")
+    output = tmp_path / f"{name}.gds"
+    code, text = run_layout("rings.py", name, output)
+    assert code == 0, text
+    code, lines = run(output, name, EXPECT[name], capsys)
+    assert code == 0
+    assert faults(lines) == 0
+
