@@ -88,6 +88,20 @@ def write_flat(layout, top, output):
     return extent
 
 
+def write_sized(build, script, default_name, sizes):
+    """Main of a generator whose cell is drawn from one table of a sizes file.
+
+    script is the generator's globals, where KLayout's -rd puts cell, output
+    and sizes.
+    """
+    name = script.get("cell") or default_name
+    output = script.get("output") or f"build/gds/{name}.gds"
+    size = load_table(script.get("sizes") or sizes, name)
+    layout, top = new_cell(name)
+    build(layout, top, size)
+    return write_flat(layout, top, output)
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

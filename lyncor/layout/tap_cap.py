@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from moscap import extent, fill, finger_plan  # noqa: E402
-from primitives import load_table, new_cell, write_flat  # noqa: E402
+from primitives import write_sized  # noqa: E402
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "tap_cap.toml"
 
@@ -29,15 +29,4 @@ def build(layout, top, size):
     return drawn
 
 
-def main():
-    name = globals().get("cell") or "tap_cap"
-    output = globals().get("output") or f"build/gds/{name}.gds"
-    size = load_table(globals().get("sizes") or SIZES, name)
-    layout, top = new_cell(name)
-    build(layout, top, size)
-
-    # flatten and write the GDS
-    write_flat(layout, top, output)
-
-
-main()
+write_sized(build, globals(), "tap_cap", SIZES)

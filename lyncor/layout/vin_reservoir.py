@@ -8,7 +8,7 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from primitives import METAL5, TOPMETAL1, box, label, load_table, new_cell, snap, um, write_flat  # noqa: E402
+from primitives import METAL5, TOPMETAL1, box, label, snap, um, write_sized  # noqa: E402
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "vin_reservoir.toml"
 
@@ -64,15 +64,4 @@ def build(layout, top, size):
     print(f"{top.name}: {units} cap_cmim of {w} x {l} um in {grid_rows} x {columns}, {capacitance:.2f} pF")
 
 
-def main():
-    name = globals().get("cell") or "vin_reservoir"
-    output = globals().get("output") or f"build/gds/{name}.gds"
-    size = load_table(globals().get("sizes") or SIZES, name)
-    layout, top = new_cell(name)
-    build(layout, top, size)
-
-    # flatten and write the GDS
-    write_flat(layout, top, output)
-
-
-main()
+write_sized(build, globals(), "vin_reservoir", SIZES)

@@ -79,11 +79,27 @@ signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
-On the 8-core machine, `bash .ci/run` in a clean clone took 15.6 minutes.
-Its flash_adc run took 15.2 minutes and 118 CPU-minutes, most of them in the
-720 offset runs of the slice (the offset rows and the half-width input
-fault, 40 samples at three corners and three common modes each) and the 43
-hold runs. A 2-core machine would need about an hour for the same run.
+The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
+4fc1d3a on the 8-core machine (2026-12-23). CI took 8.9 minutes wall and 58.1
+CPU-minutes in all; signoff printed 7.7 minutes wall and 56.9 CPU-minutes for
+flash_adc. The split over benches is the sum, over each bench's run folders,
+of the time from the deck being written to its last log being written; those
+sums fall 0.7 CPU-minutes short of signoff's total, and the table gives
+that remainder to DRC, LVS and extraction, which were not timed apart.
+
+| Run | Runs | CPU-minutes | Budget (architecture, CI budget) |
+|---|---|---|---|
+| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 22.9 | 25 |
+| slice hold and hold_mc | 43 | 10.6 | 9 |
+| ladder_current and ladder_tap_error_mc | 43 | 0.1 | not budgeted |
+| fault half_width_input_offset, on offset_3sigma at every corner | 360 | 22.6 | 8 (on the one-corner row offset_3sigma_tt, not written yet) |
+| DRC, LVS and extraction of the 12 cells | | 0.7 | 10 |
+| package install, layouts, netlists and unit tests | | 1.2 | 5 |
+| whole CI | | 58.1 | 150 |
+
+The hold runs take 1.6 CPU-minutes more than the budget's probe figure. A
+2-core machine would need about 30 minutes for the same CI, by the
+CPU-minutes; no 2-core run has been made.
 
 ## Repository
 
