@@ -10,7 +10,7 @@ from lyncor.checks import rings as check
 from lyncor.layout import rings
 from lyncor.layout.primitives import ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, NWELL, PSD
 
-SIZES = rings.load_sizes()
+SIZES = rings.load_sizes(rings.SIZES)
 GRID = 0.005
 EXPECT = {"ring_pplus": ["pplus=1", "nwell=0"], "ring_nwell": ["pplus=0", "nwell=1"], "ring_double": ["pplus=1", "nwell=1"]}
 

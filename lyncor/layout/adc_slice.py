@@ -1,7 +1,6 @@
 # adc_slice layout
 
 import sys
-import tomllib
 from pathlib import Path
 
 import pya
@@ -11,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
     ACTIV, DIGIBND, GATE_PAD_START, GATE_VIA_CENTER, METAL1, METAL1_SPACE, METAL1_WIDTH, METAL2, METAL2_WIDTH,
     METAL3, NWELL, PSD, STRIP_INSET, THICKGATEOX, TRACK_GAP, VIA_METAL1_HALF, VIA_PITCH, VIA_REACH, Mos, activ_width,
-    box, common_centroid_pair, extend_strip, gate_contact, label, metal2_riser, metal3_track, new_cell, place_mos,
+    box, common_centroid_pair, extend_strip, gate_contact, label, load_sizes, metal2_riser, metal3_track, new_cell, place_mos,
     snap, stacked_via, strip_via, tap, via1, via2, wire, write_flat,
 )
 
@@ -71,11 +70,6 @@ SHIELD_TRACK = 1
 # The latch and the buffer input cross over the VDDD rail, above a VDDD shield: net and the columns
 # and gate vias that each track joins.
 LATCH_CROSSING = [("Q", ("MLQ1", "MLPB")), ("QB", ("MLPQ", "MLB1", "MBP1"))]
-
-
-def load_sizes():
-    with open(SIZES, "rb") as file:
-        return tomllib.load(file)
 
 
 def single(size, name):
@@ -223,7 +217,7 @@ class Channel:
 
 
 def build(layout, top):
-    table = load_sizes()
+    table = load_sizes(SIZES)
 
     # place the input pair
     pair_size = table["comparator"]["input"]

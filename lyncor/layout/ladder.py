@@ -1,14 +1,13 @@
 # ladder layout
 
 import sys
-import tomllib
 from pathlib import Path
 
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from primitives import METAL1, box, label, new_cell, snap, tap, um, wire, write_flat  # noqa: E402
+from primitives import METAL1, box, label, load_sizes, new_cell, snap, tap, um, wire, write_flat  # noqa: E402
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "ladder.toml"
 
@@ -27,11 +26,6 @@ PTAP_WIDTH = 0.6
 PTAP_GAP = 1.0
 
 
-def load_sizes():
-    with open(SIZES, "rb") as file:
-        return tomllib.load(file)
-
-
 def node(index, segments):
     if index == 0:
         return "VREFN"
@@ -47,7 +41,7 @@ def place_segment(cell, w, l, bottom):
 
 
 def build(layout, top):
-    table = load_sizes()
+    table = load_sizes(SIZES)
     segments = table["segments"]
     pitch = table["pitch"]
     w, l = table["segment"]["w"], table["segment"]["l"]

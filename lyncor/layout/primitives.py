@@ -67,10 +67,15 @@ def new_cell(name):
     return layout, layout.create_cell(name)
 
 
+def load_sizes(path):
+    """All tables of a sizes file."""
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
 def load_table(path, name):
     """A cell's table of a sizes file."""
-    with open(path, "rb") as file:
-        sizes = tomllib.load(file)
+    sizes = load_sizes(path)
     if name not in sizes:
         raise ValueError(f"{Path(path).name} has no table [{name}]")
     return sizes[name]

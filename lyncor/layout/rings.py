@@ -2,7 +2,6 @@
 
 import dataclasses
 import sys
-import tomllib
 from pathlib import Path
 
 import pya
@@ -10,7 +9,7 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from primitives import (  # noqa: E402
-    ACTIV, CONT, CONT_SIZE, METAL1, METAL1_WIDTH, METAL5, NWELL, PSD, TOPMETAL1, box, label, new_cell, resistor,
+    ACTIV, CONT, CONT_SIZE, METAL1, METAL1_WIDTH, METAL5, NWELL, PSD, TOPMETAL1, box, label, load_sizes, new_cell, resistor,
     snap, um, write_flat,
 )
 
@@ -36,11 +35,6 @@ class Ring:
     hole: pya.DBox
     outer: pya.DBox
     extent: pya.DBox
-
-
-def load_sizes(path=SIZES):
-    with open(path, "rb") as file:
-        return tomllib.load(file)
 
 
 def grown(area, margin):
@@ -177,7 +171,7 @@ def main():
     layout, top = new_cell(name)
 
     # draw the rings and the device inside
-    sizes = load_sizes()
+    sizes = load_sizes(SIZES)
     rings = draw(top, name, sizes)
     for ring in rings:
         print(f"{name}: {ring.kind} ring on {ring.net}, hole {ring.hole.width():.2f} x {ring.hole.height():.2f} um")

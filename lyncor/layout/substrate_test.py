@@ -1,7 +1,6 @@
 # substrate_test layout
 
 import sys
-import tomllib
 from pathlib import Path
 
 import pya
@@ -10,18 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from primitives import (  # noqa: E402
     DIGIBND, GATE_PAD_END, GATE_PAD_START, METAL1, METAL1_WIDTH, THICKGATEOX, Mos, box, extend_strip, gate_contact,
-    label, new_cell, place_mos, resistor, snap, write_flat,
+    label, load_sizes, new_cell, place_mos, resistor, snap, write_flat,
 )
-from rings import grown, load_sizes as load_ring_sizes, sized_pplus  # noqa: E402
+from rings import SIZES as RING_SIZES, grown, sized_pplus  # noqa: E402
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "substrate_test.toml"
 
 PARTS = [("A", "VSSA"), ("D", "VSSD")]
-
-
-def load_sizes():
-    with open(SIZES, "rb") as file:
-        return tomllib.load(file)
 
 
 def part(top, x, suffix, ground, sizes, ring_sizes):
@@ -60,7 +54,7 @@ def part(top, x, suffix, ground, sizes, ring_sizes):
 
 
 def build(top):
-    sizes, ring_sizes = load_sizes(), load_ring_sizes()
+    sizes, ring_sizes = load_sizes(SIZES), load_sizes(RING_SIZES)
     margin = sizes["part"]["marker_margin"]
 
     # draw the analog part, then the digital part to its right
