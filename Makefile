@@ -11,7 +11,9 @@ NETLIST_SOURCES := lyncor/netlist/write.py $(wildcard lyncor/netlist/templates/*
 
 TAP_CAPS := tap_cap tap_cap_1 tap_cap_2
 RINGS := ring_pplus ring_nwell ring_double
-CELLS := adc_slice adc_slice_boxed ladder $(TAP_CAPS) vin_reservoir $(RINGS) substrate_test substrate_test_c
+GATES := gate_inv gate_nand2 gate_nor2 gate_nor4 gate_xor2 gate_maj3 gate_outbuf
+CELLS := adc_slice adc_slice_boxed ladder $(TAP_CAPS) vin_reservoir $(RINGS) substrate_test substrate_test_c \
+  $(GATES) gate_row backend clock_buffer
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := flash_adc
@@ -80,6 +82,22 @@ $(BUILD)/netlist/substrate_test.spice: $(NETLIST_SOURCES) lyncor/design/substrat
 
 $(BUILD)/netlist/substrate_test_c.spice: $(NETLIST_SOURCES) lyncor/design/substrate_test.toml
 	$(PYTHON) -m lyncor.netlist.write substrate_test --name substrate_test_c -o $@
+
+# gate cells, back end and clock buffer
+$(GATES:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/gate_row.gds: $(BUILD)/gds/%.gds: $(LAYOUT_SOURCES) lyncor/design/gates.toml
+	$(call klayout,lyncor/layout/gates.py,-rd cell=$*)
+
+$(GATES:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/gate_row.spice $(BUILD)/netlist/backend.spice: $(BUILD)/netlist/%.spice: $(NETLIST_SOURCES) lyncor/design/gates.toml
+	$(PYTHON) -m lyncor.netlist.write $* --sizes lyncor/design/gates.toml -o $@
+
+$(BUILD)/gds/backend.gds: $(LAYOUT_SOURCES) lyncor/design/gates.toml
+	$(call klayout,lyncor/layout/backend.py)
+
+$(BUILD)/gds/clock_buffer.gds: $(LAYOUT_SOURCES) lyncor/design/clock_buffer.toml
+	$(call klayout,lyncor/layout/clock_buffer.py)
+
+$(BUILD)/netlist/clock_buffer.spice: $(NETLIST_SOURCES) lyncor/design/clock_buffer.toml
+	$(PYTHON) -m lyncor.netlist.write clock_buffer -o $@
 
 # sign-off, one configuration after the other
 signoff: layouts netlists

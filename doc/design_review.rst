@@ -2,7 +2,7 @@ Design review table
 ===================
 
 The review of the plan found eight serious cases (R1 to R8) and eleven minor
-ones. Each row below names the failing case, its severity, the fix or the
+ones, and the review of the revised plan four more (R9 to R12). Each row below names the failing case, its severity, the fix or the
 reason for none, and the test or sign-off run that covers it. A row whose test
 belongs to a block that is not built yet says so. Every open row has a line in
 signoff/pending.
@@ -90,6 +90,37 @@ Serious findings
        comes with the latch comparison.
      - tests/test_hold.py (test_power_up_state_is_not_counted), rows hold and
        hold_mc. Row trip_order is pending until the latch variants exist.
+   * - R9
+     - The half-width DNL fault at tt reads exactly 0.5 LSB for every shift
+       from 58 mV to 73 mV, so a one-corner copy of dnl could miss it.
+     - serious
+     - An own one-corner copy of a locked row is used only where a measurement
+       shows the catch. The slice fault uses offset_3sigma_tt, whose tt shift
+       (+26.9 mV to +78.2 mV in the run of doc/comparator.md) fails it.
+       lyncor/checks/own_copies.py compares every copy with its locked row.
+     - tests/test_own_copies.py (a tighter limit, another statistic, an extra
+       common mode and a missing sample count all fail). The DNL faults are
+       pending with the ADC top.
+   * - R10
+     - vin_error judged with VIN at one end of full scale, where the kick
+       cannot be common mode.
+     - serious
+     - vin_error is taken with VIN parked within 2 mV of taps 1, 8 and 15.
+     - Own row vin_error, pending until the kickback bench exists.
+   * - R11
+     - The CI budget did not close, and the offset bench failed to converge at
+       ff and -40 °C.
+     - serious
+     - Every configuration sets ``options = "klu rshunt=1e12"``. The slice rows
+       run before and after it are compared in doc/comparator.md (section
+       Solver options).
+     - The CPU-minute table of README.md, from the CI run.
+   * - R12
+     - The router's via stacks stopped at Metal5, below the reservoir's top
+       plate.
+     - serious
+     - The via stack goes through TopVia1 to TopMetal1.
+     - Pending with the router (unbuilt:primitives:router).
 
 Minor findings
 --------------
@@ -106,7 +137,9 @@ Minor findings
      - Ramp bench, pending with the ADC top.
    * - H15 used an undefined C16.
      - C16 is tied low.
-     - Back end, pending.
+     - XOR15 of backend has its B input on VSSD, in the netlist and the
+       layout (lvs). Row backend_errors and the model's case of code 15 with
+       T15 flipped in tests/test_backend.py.
    * - The sense of S, R, Q and QB was reversed and the chain unstated.
      - VIN above the tap makes out_vin fall, its inverter drives S high, S
        pulls Q low and T follows QB through two inverters, as the netlist

@@ -1,0 +1,143 @@
+"""Own copies of locked rows"""
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FREE_KEYS = ("corners", "name", "reason", "about")
+
+
+class CopyError(Exception):
+    pass
+
+
+@dataclass
+class Comparison:
+    copy: dict
+    locked: dict | None
+    locked_name: str
+    differences: list = field(default_factory=list)
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CopyError(f"{path}: no such file")
+    try:
+        with path.open("rb") as stream:
+            return tomllib.load(stream)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CopyError(f"{path}: unreadable ({error})") from error
+
+
+def include_paths(config, root):
+    """The locked files that the configuration includes, with its [vars] filled in."""
+    include = config.get("include", [])
+    if isinstance(include, str):
+        include = [include]
+    variables = config.get("vars", {})
+    paths = []
+    for entry in include:
+        # Fill longer names first, so that $mc never eats the start of $mcx.
+        for name in sorted(variables, key=len, reverse=True):
+            entry = entry.replace(f"${name}", str(variables[name]))
+        if "$" in entry:
+            raise CopyError(f"include {entry!r} names a variable that [vars] does not set")
+        paths.append(Path(root) / entry)
+    if not paths:
+        raise CopyError("the configuration includes no locked file")
+    return paths
+
+
+def locked_part(config, root):
+    """Locked rows by name and the names of every corner, from the included files."""
+    rows, corners = {}, []
+    for path in include_paths(config, root):
+        locked = read_toml(path)
+        for row in locked.get("spec", []):
+            rows[row["name"]] = row
+        corners += [corner["name"] for corner in locked.get("corner", [])]
+    return rows, corners
+
+
+def locked_name(copy):
+    """A copy is named after its locked row and its corners, for example offset_3sigma_tt."""
+    suffix = "_" + "_".join(copy.get("corners", []))
+    name = copy["name"]
+    return name[: -len(suffix)] if name.endswith(suffix) and len(name) > len(suffix) else name
+
+
+def differences(copy, locked, corners):
+    """Every way in which a copy departs from its locked row, beyond the keys a copy may change."""
+    found = []
+    for key in sorted((set(copy) | set(locked)) - set(FREE_KEYS)):
+        if key not in copy:
+            found.append(f"{key}: missing, locked row has {locked[key]!r}")
+        elif key not in locked:
+            found.append(f"{key}: {copy[key]!r} added, locked row has none")
+        elif copy[key] != locked[key]:
+            found.append(f"{key}: {copy[key]!r}, locked row has {locked[key]!r}")
+
+    allowed = locked.get("corners", corners)
+    chosen = copy["corners"]
+    if not chosen:
+        found.append("corners: empty")
+    extra = [corner for corner in chosen if corner not in allowed]
+    if extra:
+        found.append(f"corners: {extra} are not among the locked row's {allowed}")
+    return found
+
+
+def compare(config_path, root=None):
+    """Compare every own copy of a locked row with that row; raises CopyError when nothing can be compared."""
+    config_path = Path(config_path)
+    root = Path(root) if root is not None else config_path.resolve().parents[1]
+    config = read_toml(config_path)
+    locked, corners = locked_part(config, root)
+    figures = {row.get("figure") for row in locked.values()}
+
+    # Find the one-corner copies
+    copies = [row for row in config.get("spec", []) if "corners" in row and row.get("figure") in figures]
+    if not copies:
+        raise CopyError(f"{config_path}: no own row copies a locked row at fewer corners")
+
+    # Compare each with its locked row
+    comparisons = []
+    for copy in copies:
+        name = locked_name(copy)
+        row = locked.get(name)
+        comparison = Comparison(copy, row, name)
+        if row is None:
+            comparison.differences.append(f"names the locked row {name}, which does not exist")
+        else:
+            comparison.differences += differences(copy, row, corners)
+        comparisons.append(comparison)
+    return comparisons
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Compare own one-corner copies with their locked rows.")
+    parser.add_argument("config", help="signoff configuration, for example signoff/flash_adc.toml")
+    parser.add_argument("--root", help="project root (default: the folder above the configuration's)")
+    options = parser.parse_args(arguments)
+
+    try:
+        comparisons = compare(options.config, options.root)
+    except CopyError as error:
+        print(f"error: {error}")
+        return 2
+
+    failed = 0
+    for comparison in comparisons:
+        corners = ", ".join(comparison.copy.get("corners", []))
+        print(f"{comparison.copy['name']} against {comparison.locked_name} at {corners}")
+        for difference in comparison.differences:
+            print(f"  {difference}")
+        failed += bool(comparison.differences)
+    print(f"differences = {failed}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

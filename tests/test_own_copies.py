@@ -1,0 +1,129 @@
+"""Own copies of locked rows"""
+from pathlib import Path
+
+import pytest
+
+from lyncor.checks import own_copies
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "flash_adc.toml"
+COPY = 'name = "offset_3sigma_tt"'
+
+
+def report(comparisons):
+    """Print each pair compared and return the differences found."""
+    found = []
+    for comparison in comparisons:
+        row = comparison.copy
+        keys = sorted((set(row) | set(comparison.locked or {})) - set(own_copies.FREE_KEYS))
+        print(f"compare {row['name']} at {row.get('corners')} with {comparison.locked_name} on {', '.join(keys)}")
+        for difference in comparison.differences:
+            print(f"  differs: {difference}")
+        found += comparison.differences
+    return found
+
+
+def variant(tmp_path, old, new, text=None):
+    """The real configuration with one edit inside the copy's block, written to tmp_path."""
+    text = CONFIG.read_text() if text is None else text
+    start = text.index(COPY)
+    end = text.find("\n[[", start)
+    block = text[start:end]
+    assert old in block, f"{old!r} is not in the copy's block"
+    path = tmp_path / "signoff" / "flash_adc.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text[:start] + block.replace(old, new) + text[end:])
+    return path
+
+
+def test_real_configuration_passes():
+    print(f"reading {CONFIG.relative_to(ROOT)}")
+    comparisons = own_copies.compare(CONFIG, ROOT)
+    assert comparisons, "no copy found"
+    assert report(comparisons) == []
+    assert "offset_3sigma_tt" in [comparison.copy["name"] for comparison in comparisons]
+
+
+def test_fault_names_a_copy():
+    config = own_copies.read_toml(CONFIG)
+    copies = {comparison.copy["name"] for comparison in own_copies.compare(CONFIG, ROOT)}
+    fails = {fault["name"]: fault["fails"] for fault in config.get("fault", [])}
+    print(f"half_width_input_offset fails {fails.get('half_width_input_offset')}")
+    assert fails["half_width_input_offset"].removeprefix("spec:") in copies
+
+
+@pytest.mark.parametrize("old, new", [
+    ("max = 36", "max = 35"),
+    ('statistic = "3sigma"', 'statistic = "sigma"'),
+    ("vcm = [0.775, 1.65, 2.525]", "vcm = [0.775, 1.65, 2.525, 2.6]"),
+    ("vcm = [0.775, 1.65, 2.525]", "vcm = [0.775, 2.525]"),
+    ("samples = 40\n", ""),
+    ("samples = 40", "samples = 20"),
+    ('unit = "mV"', 'unit = "V"'),
+    ('cell = "adc_slice"', 'cell = "adc_slice_boxed"'),
+    ("min = -36\n", ""),
+    ('corners = ["tt"]', 'corners = ["tt"]\nstretch = true'),
+], ids=["tighter_max", "other_statistic", "extra_vcm", "missing_vcm", "no_samples", "fewer_samples",
+        "other_unit", "other_cell", "no_min", "added_stretch"])
+def test_changed_copy_fails(tmp_path, old, new):
+    print(f"edit the copy: {old!r} -> {new!r}")
+    found = report(own_copies.compare(variant(tmp_path, old, new), ROOT))
+    assert found
+
+
+def test_copy_of_missing_locked_row_fails(tmp_path):
+    path = variant(tmp_path, COPY, 'name = "offset_5sigma_tt"')
+    found = report(own_copies.compare(path, ROOT))
+    assert any("does not exist" in difference for difference in found)
+
+
+@pytest.mark.parametrize("name, corners", [
+    ("offset_3sigma_tt_ss_hot", '["tt", "ss_hot"]'),
+    ("offset_3sigma_typical", '["typical"]'),
+    ("offset_3sigma", "[]"),
+])
+def test_corners_outside_locked_row_fail(tmp_path, name, corners):
+    path = variant(tmp_path, 'corners = ["tt"]', f"corners = {corners}")
+    path.write_text(path.read_text().replace(COPY, f'name = "{name}"'))
+    print(f"copy {name} at corners {corners}")
+    found = report(own_copies.compare(path, ROOT))
+    assert any(difference.startswith("corners") for difference in found)
+
+
+def test_no_copy_is_an_error(tmp_path):
+    path = variant(tmp_path, 'corners = ["tt"]\n', "")
+    print("copy without corners, so no copy remains")
+    with pytest.raises(own_copies.CopyError, match="no own row"):
+        own_copies.compare(path, ROOT)
+
+
+@pytest.mark.parametrize("text", ["[[spec]\nname = ", "include = [\n", "\x00\xff", ""],
+                         ids=["broken_table", "open_list", "binary", "empty"])
+def test_garbled_configuration_is_an_error(tmp_path, text):
+    path = tmp_path / "signoff" / "flash_adc.toml"
+    path.parent.mkdir()
+    path.write_text(text)
+    print(f"garbled configuration {text!r}")
+    with pytest.raises(own_copies.CopyError):
+        own_copies.compare(path, ROOT)
+
+
+def test_missing_configuration_is_an_error(tmp_path):
+    print("configuration that does not exist")
+    with pytest.raises(own_copies.CopyError, match="no such file"):
+        own_copies.compare(tmp_path / "signoff" / "flash_adc.toml", ROOT)
+
+
+def test_missing_locked_file_is_an_error(tmp_path):
+    text = CONFIG.read_text().replace('mc = "short"', 'mc = "medium"')
+    path = variant(tmp_path, "max = 36", "max = 36", text)
+    print("include of flash_adc-medium.limits.toml, which does not exist")
+    with pytest.raises(own_copies.CopyError, match="no such file"):
+        own_copies.compare(path, ROOT)
+
+
+def test_command_line(capsys, tmp_path):
+    assert own_copies.main([str(CONFIG), "--root", str(ROOT)]) == 0
+    assert own_copies.main([str(variant(tmp_path, "max = 36", "max = 35")), "--root", str(ROOT)]) == 1
+    assert own_copies.main([str(tmp_path / "none.toml")]) == 2
+    print(capsys.readouterr().out)

@@ -13,6 +13,12 @@ half are the rppd reference ladder, the MOS tap capacitors, the cap_cmim
 reservoir on VIN and the guard rings, and substrate_test shows how two grounds
 share one substrate. doc/analog_half.md gives their sizing and figures.
 
+The digital half's logic is drawn from seven gate cells of the project (INV,
+NAND2, NOR2, NOR4, XOR2, MAJ3 and the output buffer), which abut in rows.
+backend turns the slices' thermometer code T1 to T15 into D[3:0] with bubble
+correction, and clock_buffer drives the fifteen slices' clock.
+doc/digital_half.md gives their layout, sizing and figures.
+
 ## Set-up and use
 
 On a fresh machine, two commands do all of the work:
@@ -56,7 +62,7 @@ every run uses one thread while the runs go in parallel.
 
 | Configuration | File | Cells |
 |---|---|---|
-| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c |
+| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c, gate_inv, gate_nand2, gate_nor2, gate_nor4, gate_xor2, gate_maj3, gate_outbuf, gate_row, backend, clock_buffer |
 
 The locked specification is copied into signoff/ unchanged (the files
 *.limits.toml). The flash_adc configuration is named flash_adc-$mc and
@@ -68,7 +74,14 @@ adc_slice_boxed is adc_slice under a GDS 16/0 box, as it sits in the digital
 half of the ADC, so that the kit's DigiBnd rules are checked on it too.
 substrate_test_c is substrate_test extracted with parasitics = "c", because
 Magic's resistance extraction joins the two grounds of substrate_test (an open
-item of the tool in signoff/pending).
+item of the tool in signoff/pending). gate_row holds every gate cell as drawn
+and mirrored, abutting in one row, so that drc sees each cell edge against a
+neighbour. backend and clock_buffer lie under the 16/0 box too.
+
+offset_3sigma_tt is an own copy of the locked row offset_3sigma at tt only,
+for the fault half_width_input_offset. `python3 -m lyncor.checks.own_copies
+signoff/flash_adc.toml` compares every such copy with its locked row, and
+tests/test_own_copies.py runs it in `make test`.
 
 The guard-ring check reads a GDS and prints `faults = N` for the rings of one
 cell, for example:

@@ -256,5 +256,130 @@ ground, which is fastest at 125 °C.
 
 The fault half_width_input_offset (tests/faults/half_width_input_offset.patch)
 draws the four VIN-side input fingers at 2 µm instead of 4 µm, in both the
-netlist and the layout. signoff plants it in a copy and requires
-offset_3sigma to fail there.
+netlist and the layout. signoff plants it in a copy and requires the own row
+offset_3sigma_tt to fail there. That row is the locked row offset_3sigma with
+its corners cut to tt, so a miss of the copy is a miss of the locked row, and
+the fault costs 120 runs instead of 360. In the clean run the copy takes its
+figures from the locked row's tt runs, so the offset bench still runs 120
+times at each corner. tests/test_own_copies.py compares every such copy with
+its locked row, through lyncor/checks/own_copies.py, and fails on any
+difference other than the name, corners, reason and about. You can run the
+same comparison with `python3 -m lyncor.checks.own_copies
+signoff/flash_adc.toml`.
+
+In the run of `nice -n 5 signoff run signoff/flash_adc.toml` on commit d99297c
+with the copy added (2026-12-23, a copy of the project in /tmp/h10/main, 6.5
+minutes wall and 44.3 CPU-minutes on 8 cores), the fault was caught at tt.
+
+| vcm (V) | Mean shift (mV) | Mean ± 3 sigma with the fault (mV) |
+|---|---|---|
+| 0.775 | +26.9 | 18.0 to 34.9 |
+| 1.65 | +74.7 | 55.9 to 77.3 |
+| 2.525 | +78.2 | 45.9 to 83.9 |
+
+The shifts of sample 1 alone were +25.8 mV, +73.2 mV and +77.0 mV, more than
+the +21 mV and +60 mV of the earlier probe that chose the corner, because the
+bench now carries the 1.5 pF taps and the 30 pF reservoir. The 120 runs of the
+fault took 8.3 CPU-minutes, summed over its run folders from the deck being
+written to the last log being written, and its patch and rebuild took another
+28 s.
+
+## Solver options
+
+signoff/flash_adc.toml sets `options = "klu rshunt=1e12"` in [spice]. KLU
+replaces ngspice's default Sparse solver, and rshunt puts 1 TΩ from every node
+to ground. That resistance gives the latch nodes, which only charge holds
+while S and R are low, a DC path for the operating point, and it draws a few
+pA at most.
+
+The two runs below compare the slice rows without and with these options.
+Both ran on 2026-12-23 on commit d99297c with the copy row offset_3sigma_tt
+added to signoff/flash_adc.toml, each in its own copy of the project, one
+after the other on the 8-core machine.
+
+| Run | Copy | [spice] options | Command | Start (UTC) |
+|---|---|---|---|---|
+| before | /tmp/h9/main | line removed | `nice -n 5 signoff run signoff/flash_adc.toml --only spec -j 4` | 13:09 |
+| after | /tmp/h10/main | `klu rshunt=1e12` | the same, with `--out build/signoff/flash_adc-short-only-spec` | 13:29 |
+
+The offset rows read as follows (sigma and mean ± 3 sigma of 40 samples, in
+mV).
+
+| Corner | vcm (V) | Sigma before | Sigma after | Mean ± 3 sigma before | Mean ± 3 sigma after |
+|---|---|---|---|---|---|
+| tt | 0.775 | 2.352 | 2.352 | -7.563 to 6.547 | -7.563 to 6.547 |
+| tt | 1.65 | 2.996 | 2.994 | -17.017 to 0.962 | -17.019 to 0.945 |
+| tt | 2.525 | 5.466 | 5.473 | -29.644 to 3.150 | -29.690 to 3.147 |
+| ff_hot | 0.775 | 2.472 | 2.472 | -9.124 to 5.706 | -9.124 to 5.706 |
+| ff_hot | 1.65 | 3.463 | 3.466 | -19.564 to 1.215 | -19.577 to 1.218 |
+| ff_hot | 2.525 | 6.387 | 6.393 | -33.941 to 4.381 | -33.958 to 4.398 |
+| ss_cold | 0.775 | 2.327 | 2.321 | -6.307 to 7.655 | -6.319 to 7.608 |
+| ss_cold | 1.65 | 2.817 | 2.816 | -15.638 to 1.263 | -15.641 to 1.256 |
+| ss_cold | 2.525 | 5.332 | 5.329 | -28.138 to 3.851 | -28.135 to 3.838 |
+
+offset_3sigma_tt gives the tt lines of offset_3sigma in both runs. The hold
+rows did not change.
+
+| Corner | hold (flips) before / after | both_high before / after | droop_mv before / after |
+|---|---|---|---|
+| tt | 0 / 0 | 0 / 0 | 35.10 / 34.59 |
+| ff_hot | 0 / 0 | 0 / 0 | 96.47 / 95.29 |
+| ss_cold | 0 / 0 | 0 / 0 | 3.44 / 3.41 |
+| tt, 40 samples (hold_mc) | 0 in each / 0 in each | 0 in each / 0 in each | 41.61 / 40.96 at most |
+
+The time and the convergence of the runs are given below. CPU-minutes of a
+bench are summed over its run folders, from the deck being written to the
+last log being written. The totals are the user and system time of the whole
+signoff process, from /usr/bin/time. A run fails when its figure is missing.
+A fallback is an operating point that ngspice reached only through its
+transient fallback ("Transient op started"), after gmin and source stepping
+had failed.
+
+| Bench | Corner | Runs | CPU-minutes before | CPU-minutes after | Failed runs before / after | Fallbacks before / after |
+|---|---|---|---|---|---|---|
+| offset | tt | 120 | 13.01 | 7.64 | 0 / 0 | 38 in 7 runs / 0 |
+| offset | ff_hot | 120 | 11.98 | 8.05 | 0 / 0 | 0 / 0 |
+| offset | ss_cold | 120 | 29.96 | 7.79 | 0 / 0 | 1198 in 120 runs / 0 |
+| hold | all | 43 | 16.94 | 11.03 | 0 / 0 | 14 in 2 runs / 0 |
+| whole run | | | 72.2 (18.2 minutes wall) | 34.9 (8.8 minutes wall) | | |
+
+Without the options signoff printed two notes, "bench offset: an operating
+point converged only by ngspice's transient fallback, so a node may float or
+be unsettled" and the same for bench hold. With the options neither note was
+printed, and no log holds a transient fallback or a source-stepping attempt.
+Gmin stepping still starts in 227 operating points (220 of them in the
+offset runs at ff_hot), and it converged in every one. Neither run logged
+"timestep too small". The options therefore stay. They halve the CPU time of
+the slice rows, and they cut the ss_cold offset runs by a factor of 3.8,
+where without them 1198 of the 1200 bisection steps needed the transient
+fallback.
+
+Each configuration gives the same figures when it is run again, because the
+seeds are fixed. The after run gave exactly the per-run figures of the full
+run above, and a first before run at `-j 8`, stopped during its hold runs,
+gave exactly the 360 offsets and the 23 hold results that it had finished.
+Every difference between the two tables is therefore caused by the options.
+
+18 of the 360 offsets moved, each by exactly one bisection step (0.195 mV),
+7 at tt, 3 at ff_hot and 8 at ss_cold. The bisection reports the middle of
+its last interval, so a trip point that lies within the solvers' difference
+of a tested input can land on either side of it. In tt, 2.525 V, sample 4
+(-9.863 mV before, -10.059 mV after) a bisection of 14 more steps inside the
+last interval put the trip point at -9.957 mV with Sparse and -9.968 mV with
+KLU, 10 µV apart on either side of the tested input at -9.961 mV. The rows
+moved by 0.047 mV at most.
+
+The hold bench's trip_mv moved by up to 0.39 mV in 31 of its 43 runs. Its
+search runs at ngspice's default reltol of 1e-3, where the trip point moves
+by up to 2 mV with the time step (see the offset bench). droop_mv moved by
+3.4 mV at most in 40 runs, but by -15.7 mV, -14.9 mV and +9.6 mV in samples
+9, 19 and 37 at tt. Sample 9 was rerun with its trip search held at one trip
+point, once for each solver. In most precharges with Q low the node
+undershoots to about -373 mV and recovers by 18 mV to 19 mV, but in a few
+cycles it undershoots to -400 mV to -416 mV and recovers by 28 mV to 37 mV.
+Those cycles fall on different repeats of the same input pattern and differ
+between the two solvers. At the trip point of the before run the two solvers
+gave 37.07 mV and 37.14 mV, and at that of the after run 31.96 mV and
+21.42 mV. droop_mv, the largest of the 64 cycles, therefore depends on the
+integration by up to about 19 mV at tt. It has no row, and flips and
+both_high did not move.
