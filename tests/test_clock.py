@@ -163,8 +163,8 @@ def magic_wire(folder, neighbours):
     return total
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 def test_spine_rule_against_magic(tmp_path):
+    assert shutil.which("magic"), "Magic is not installed, so the rule cannot be checked"
     rules = clock_load.read_tech()["typ"]
 
     # a lone wire: area and fringe, as Magic has it
