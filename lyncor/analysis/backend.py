@@ -7,14 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from lyncor.analysis import backend_model, backend_vectors
-from lyncor.analysis.waves import WaveError, interpolated_crossings, load as load_waves
+from lyncor.analysis.waves import WaveError, interpolated_crossings, load as load_waves, logic_level as level
 
 INPUTS = tuple(f"v(t{k})" for k in range(1, backend_model.BITS + 1))
 OUTPUTS = tuple(f"v(d{bit})" for bit in range(4))
 COLUMNS = ("time", *INPUTS, *OUTPUTS)
-
-# A level counts as logic only within this fraction of VDD from a rail.
-RAIL = 0.1
 
 # Levels are read this long before the next window's input edge starts.
 LEAD = 0.1e-9
@@ -26,15 +23,6 @@ class BackendError(WaveError):
 
 def load(path):
     return load_waves(path, COLUMNS, exact=True, error=BackendError)
-
-
-def level(value, vdd):
-    """True or False within RAIL of a rail, else None."""
-    if value >= (1 - RAIL) * vdd:
-        return True
-    if value <= RAIL * vdd:
-        return False
-    return None
 
 
 def figures(waves, vdd, vectors, window):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lyncor.analysis.waves import WaveError, load as load_waves
+from lyncor.analysis.waves import WaveError, load as load_waves, logic_level as level
 
 INPUTS = ("v(a)", "v(b)", "v(c)", "v(d)")
 
@@ -23,9 +23,6 @@ GATES = {
 }
 COLUMNS = ("time", *INPUTS, *(output for output, _, _ in GATES.values()))
 
-# A level counts as logic only within this fraction of VDD from a rail.
-RAIL = 0.1
-
 # Outputs are read this long before the next input edge starts.
 LEAD = 0.1e-9
 
@@ -36,15 +33,6 @@ class GatesError(WaveError):
 
 def load(path):
     return load_waves(path, COLUMNS, exact=True, error=GatesError)
-
-
-def level(value, vdd):
-    """True or False within RAIL of a rail, else None."""
-    if value >= (1 - RAIL) * vdd:
-        return True
-    if value <= RAIL * vdd:
-        return False
-    return None
 
 
 def figures(waves, vdd, vectors, hold):

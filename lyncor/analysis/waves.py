@@ -8,6 +8,19 @@ class WaveError(Exception):
     pass
 
 
+# A level counts as logic only within this fraction of VDD from a rail.
+RAIL = 0.1
+
+
+def logic_level(value, vdd):
+    """True or False within RAIL of a rail, else None."""
+    if value >= (1 - RAIL) * vdd:
+        return True
+    if value <= RAIL * vdd:
+        return False
+    return None
+
+
 def load(path, columns, exact=False, error=WaveError):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
     path = Path(path)

@@ -93,26 +93,31 @@ not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
 The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
-4fc1d3a on the 8-core machine (2026-12-23). CI took 8.9 minutes wall and 58.1
-CPU-minutes in all; signoff printed 7.7 minutes wall and 56.9 CPU-minutes for
-flash_adc. The split over benches is the sum, over each bench's run folders,
-of the time from the deck being written to its last log being written; those
-sums fall 0.7 CPU-minutes short of signoff's total, and the table gives
-that remainder to DRC, LVS and extraction, which were not timed apart.
+ae26a76 on the 8-core machine (2026-12-23, empty HOME). CI took 14.8 minutes
+wall and 65.7 CPU-minutes in all; signoff printed 11.7 minutes wall and 62.7
+CPU-minutes for flash_adc. The split over benches is the sum, over each
+bench's run folders, of the time from the deck being written to its last log
+being written. Those sums fall 1.0 CPU-minute short of signoff's total, and
+the table gives that remainder to DRC, LVS and extraction, which were not
+timed apart. Other work shared the machine during the run, so the offset
+figure reads higher than the 22.9 CPU-minutes of the earlier run of 4fc1d3a.
 
 | Run | Runs | CPU-minutes | Budget (architecture, CI budget) |
 |---|---|---|---|
-| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 22.9 | 25 |
-| slice hold and hold_mc | 43 | 10.6 | 9 |
+| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 27.6 | 25 |
+| slice hold and hold_mc | 43 | 11.3 | 9 |
+| fault half_width_input_offset, on offset_3sigma_tt | 120 | 8.6 | 8 |
+| backend bench, 3 corners | 3 | 13.3 | not budgeted |
+| gates and clock benches, 3 corners each | 6 | 0.7 | not budgeted |
 | ladder_current and ladder_tap_error_mc | 43 | 0.1 | not budgeted |
-| fault half_width_input_offset, on offset_3sigma at every corner | 360 | 22.6 | 8 (on the one-corner row offset_3sigma_tt, not written yet) |
-| DRC, LVS and extraction of the 12 cells | | 0.7 | 10 |
-| package install, layouts, netlists and unit tests | | 1.2 | 5 |
-| whole CI | | 58.1 | 150 |
+| DRC, LVS and extraction of the 22 cells | | 1.0 | 10 |
+| package install, layouts, netlists and unit tests | | 3.0 | 5 |
+| whole CI | | 65.7 | 150 |
 
-The hold runs take 1.6 CPU-minutes more than the budget's probe figure. A
-2-core machine would need about 30 minutes for the same CI, by the
-CPU-minutes; no 2-core run has been made.
+The slice rows run over their budget lines by 2.6 and 2.3 CPU-minutes, and
+the back end's 13.3 CPU-minutes have no line of their own in the
+architecture's budget. A 2-core machine would need about 33 minutes for the
+same CI, by the CPU-minutes; no 2-core run has been made.
 
 ## Repository
 

@@ -322,3 +322,35 @@ The ff_hot edge is slower than the tt edge, because the loss of mobility at
 wiring on SLICE_CLK and on the node between the stages. The 0.05 ns between
 the 0.25 ns of the schematic and the row's 0.3 ns is the margin for it, which
 the first extracted run must confirm.
+
+### Results after extraction
+
+These figures come from the clean-clone CI run of commit ae26a76
+(`bash .ci/run`, 2026-12-23), on the netlists that signoff extracted from the
+layouts with parasitics = "rc".
+
+| Corner | rise_ns | fall_ns | edge_ns | delay_ns |
+|---|---|---|---|---|
+| tt | 0.238 | 0.210 | 0.238 | 0.376 |
+| ff_hot | 0.241 | 0.224 | 0.241 | 0.382 |
+| ss_cold | 0.261 | 0.214 | 0.261 | 0.404 |
+
+The layout's wiring adds about 0.01 ns to each edge, so the row clock_edge
+passes at every corner with 0.039 ns to spare at ss_cold.
+
+## Results of the logic after extraction
+
+The same CI run gave the following for the gate cells and the back end. The
+gate cells, gate_row, backend and clock_buffer passed drc, lvs and pex.
+
+| Corner | gate_errors | backend_errors | t_backend_ns | t_backend_min_ns |
+|---|---|---|---|---|
+| tt | 0 | 0 | 1.753 | 0.967 |
+| ff_hot | 0 | 0 | 1.724 | 0.971 |
+| ss_cold | 0 | 0 | 1.994 | 1.065 |
+
+The back end settles within 2 ns at ss_cold, well inside the 8 ns that the
+t_valid budget gives to the latch and the logic. Together with the clock
+buffer's 0.38 ns at ff_hot, D can change no sooner than about 1.35 ns after a
+rising clock edge there, before any slice delay is counted. The back-end bench
+takes about 4.4 CPU-minutes a corner, 13.3 in all.
