@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import KIT, ROOT, run_ngspice
+from conftest import DAMAGES, KIT, ROOT, damage_waves, run_ngspice, write_waves as shared_write_waves
 from lyncor.analysis import backend, backend_model, backend_vectors
 from lyncor.analysis.backend_model import code, flipped, thermometer
 from lyncor.netlist import write
@@ -299,10 +299,7 @@ def test_other_inputs_than_the_sequence_fail():
 # Files
 
 def write_waves(path, waves, header=None):
-    names = header or backend.COLUMNS
-    rows = np.column_stack([waves[name] for name in backend.COLUMNS])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
-    return path
+    return shared_write_waves(path, waves, backend.COLUMNS, header, digits=9)
 
 
 def test_file_round_trip(tmp_path):
@@ -310,28 +307,10 @@ def test_file_round_trip(tmp_path):
     assert backend.figures(backend.load(path), VDD, MOVING, WINDOW)["errors"] == 0
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "word", "short row", "nan", "time"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     path = write_waves(tmp_path / "backend.txt", synthetic(MOVING))
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header":
-        path.write_text(lines[0].replace("v(d2)", "v(d5)") + "\n" + "\n".join(lines[1:]))
-    elif damage == "word":
-        lines[5] = lines[5].replace(lines[5].split()[3], "oops", 1)
-        path.write_text("\n".join(lines))
-    elif damage == "short row":
-        lines[5] = " ".join(lines[5].split()[:-1])
-        path.write_text("\n".join(lines))
-    elif damage == "nan":
-        lines[5] = lines[5].replace(lines[5].split()[3], "nan", 1)
-        path.write_text("\n".join(lines))
-    elif damage == "time":
-        lines[5], lines[6] = lines[6], lines[5]
-        path.write_text("\n".join(lines))
+    damage_waves(path, damage, "v(d2)", "v(d5)", 3)
     with pytest.raises(backend.BackendError):
         backend.load(path)
 

@@ -4,7 +4,7 @@ import itertools
 import numpy as np
 import pytest
 
-from conftest import KIT, ROOT, run_ngspice
+from conftest import DAMAGES, KIT, ROOT, damage_waves, run_ngspice, write_waves as shared_write_waves
 from lyncor.analysis import gates
 from lyncor.netlist import write
 
@@ -128,10 +128,7 @@ def test_run_cut_short_fails():
 # Files
 
 def write_waves(path, waves, header=None):
-    names = header or gates.COLUMNS
-    rows = np.column_stack([waves[name] for name in gates.COLUMNS])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
-    return path
+    return shared_write_waves(path, waves, gates.COLUMNS, header)
 
 
 def test_file_round_trip(tmp_path):
@@ -139,28 +136,10 @@ def test_file_round_trip(tmp_path):
     assert gates.figures(gates.load(path), VDD, VECTORS, HOLD)["errors"] == 0
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "word", "short row", "nan", "time"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     path = write_waves(tmp_path / "gates.txt", synthetic())
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header":
-        path.write_text(lines[0].replace("v(y_maj3)", "v(y_maj5)") + "\n" + "\n".join(lines[1:]))
-    elif damage == "word":
-        lines[5] = lines[5].replace(lines[5].split()[3], "oops", 1)
-        path.write_text("\n".join(lines))
-    elif damage == "short row":
-        lines[5] = " ".join(lines[5].split()[:-1])
-        path.write_text("\n".join(lines))
-    elif damage == "nan":
-        lines[5] = lines[5].replace(lines[5].split()[3], "nan", 1)
-        path.write_text("\n".join(lines))
-    elif damage == "time":
-        lines[5], lines[6] = lines[6], lines[5]
-        path.write_text("\n".join(lines))
+    damage_waves(path, damage, "v(y_maj3)", "v(y_maj5)", 3)
     with pytest.raises(gates.GatesError):
         gates.load(path)
 

@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from conftest import DAMAGES, damage_waves, write_waves
 from lyncor.analysis import hold
 
 VDD = 3.3
@@ -117,10 +118,7 @@ def test_no_clock_fails():
 
 
 def write(path, w, header=None):
-    names = header or hold.COLUMNS
-    rows = np.column_stack([w[name] for name in hold.COLUMNS])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
-    return path
+    return write_waves(path, w, hold.COLUMNS, header)
 
 
 def test_file_round_trip(tmp_path):
@@ -128,28 +126,10 @@ def test_file_round_trip(tmp_path):
     assert hold.figures(hold.load(path), VDD)["cycles"] == 4
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "word", "short", "nan", "time"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     path = write(tmp_path / "hold.txt", waves())
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header":
-        path.write_text(lines[0].replace("v(xdut.s)", "v(xdut.x)") + "\n" + "\n".join(lines[1:]))
-    elif damage == "word":
-        lines[5] = lines[5].replace(lines[5].split()[2], "oops", 1)
-        path.write_text("\n".join(lines))
-    elif damage == "short":
-        lines[5] = " ".join(lines[5].split()[:-1])
-        path.write_text("\n".join(lines))
-    elif damage == "nan":
-        lines[5] = lines[5].replace(lines[5].split()[2], "nan", 1)
-        path.write_text("\n".join(lines))
-    elif damage == "time":
-        lines[5], lines[6] = lines[6], lines[5]
-        path.write_text("\n".join(lines))
+    damage_waves(path, damage, "v(xdut.s)", "v(xdut.x)", 2)
     with pytest.raises(hold.HoldError):
         hold.load(path)
 
