@@ -11,14 +11,15 @@ NETLIST_SOURCES := lyncor/netlist/write.py $(wildcard lyncor/netlist/templates/*
 
 TAP_CAPS := tap_cap tap_cap_1 tap_cap_2
 RINGS := ring_pplus ring_nwell ring_double
+ROUTERS := router_4 router_16 router_64
 GATES := gate_inv gate_nand2 gate_nor2 gate_nor4 gate_xor2 gate_maj3 gate_outbuf
 CELLS := adc_slice adc_slice_boxed ladder $(TAP_CAPS) vin_reservoir $(RINGS) substrate_test substrate_test_c \
-  $(GATES) gate_row backend clock_buffer
+  $(GATES) gate_row backend clock_buffer flash_adc $(ROUTERS)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
-CONFIGS := flash_adc
+CONFIGS := flash_adc primitives
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all layouts netlists signoff test clean floorplan
 
 all: layouts netlists signoff
 
@@ -99,6 +100,22 @@ $(BUILD)/gds/clock_buffer.gds: $(LAYOUT_SOURCES) lyncor/design/clock_buffer.toml
 $(BUILD)/netlist/clock_buffer.spice: $(NETLIST_SOURCES) lyncor/design/clock_buffer.toml
 	$(PYTHON) -m lyncor.netlist.write clock_buffer -o $@
 
+# router test cells
+$(ROUTERS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(LAYOUT_SOURCES) lyncor/design/router_cells.toml
+	$(call klayout,lyncor/layout/router_cells.py,-rd cell=$*)
+
+$(ROUTERS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(NETLIST_SOURCES) lyncor/design/router_cells.toml
+	$(PYTHON) -m lyncor.netlist.write router_cells --name $* -o $@
+
+# ADC top, drawn from the cells above
+TOP_PARTS := vin_reservoir ladder $(TAP_CAPS) adc_slice clock_buffer backend
+
+$(BUILD)/gds/flash_adc.gds: $(LAYOUT_SOURCES) lyncor/design/rings.toml $(TOP_PARTS:%=$(BUILD)/gds/%.gds)
+	$(call klayout,lyncor/layout/flash_adc.py)
+
+$(BUILD)/netlist/flash_adc.spice: $(NETLIST_SOURCES)
+	$(PYTHON) -m lyncor.netlist.write flash_adc -o $@
+
 # sign-off, one configuration after the other
 signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \
@@ -114,3 +131,9 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# floorplan picture of the top for doc/
+floorplan: $(BUILD)/gds/flash_adc.gds
+	@mkdir -p $(BUILD)/tmp/floorplan
+	TMPDIR=$(abspath $(BUILD)/tmp/floorplan) $(KLAYOUT) -zz -r lyncor/layout/floorplan.py \
+	  -rd gds=$< -rd cell=flash_adc -rd output=doc/flash_adc_floorplan.png -rd width=1000

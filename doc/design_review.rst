@@ -72,8 +72,9 @@ Serious findings
        part. drc with the DigiBnd rules and lvs pass, and extraction with
        parasitics = "c" gives two grounds. Magic's resistance extraction
        ("rc") joins the two grounds, which stays open as a fault of the tool.
-     - drc, lvs and pex of adc_slice_boxed and substrate_test_c in
-       flash_adc. The pending row flash_adc:pex:substrate_test.
+     - drc, lvs and pex of adc_slice_boxed, substrate_test_c and the top,
+       flash_adc, in flash_adc. The top keeps VSSA and VSSD apart under
+       "rc" too. The pending row flash_adc:pex:substrate_test.
    * - R7
      - A miss in samples 3 to 40 only, and a locked file that did not match its
        configuration's name.
@@ -120,7 +121,10 @@ Serious findings
        plate.
      - serious
      - The via stack goes through TopVia1 to TopMetal1.
-     - Pending with the router (unbuilt:primitives:router).
+     - router_16 in signoff/primitives.toml, whose cap_cmim plates the
+       router wires (PLUS through TopVia1 on TopMetal1), and LVS of
+       flash_adc, whose VIN bus reaches the reservoir's top plate through
+       one stack from Metal2 to TopMetal1 (doc/adc_top.md).
 
 Minor findings
 --------------

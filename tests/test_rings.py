@@ -212,3 +212,70 @@ def test_ring_cells_with_their_enclosed_device(tmp_path, capsys, name):
     assert code == 0
     assert faults(lines) == 0
 
+
+
+def netlist(tmp_path, name, ports, continued=False):
+    """A netlist holding one subcircuit of the given ports."""
+    words = " ".join(ports)
+    line = f".subckt {name} A\n+ {words}\n" if continued else f".subckt {name} {words}\n"
+    path = tmp_path / f"{name}.spice"
+    path.write_text(f"* test netlist\n{line}R1 A B 1k\n.ends {name}\n")
+    return path
+
+
+def run_with_netlist(path, name, expect, netlist_path, capsys):
+    arguments = [str(path), "--cell", name, "--netlist", str(netlist_path)]
+    for item in expect:
+        arguments += ["--expect", item]
+    code = check.main(arguments)
+    return code, capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("continued", [False, True])
+def test_rings_on_ports_of_the_netlist(tmp_path, capsys, continued):
+    path = build(tmp_path, "ring_double")
+    ports = netlist(tmp_path, "ring_double", ["VSSA", "VDDA", "RES"], continued)
+    code, lines = run_with_netlist(path, "ring_double", EXPECT["ring_double"], ports, capsys)
+    assert code == 0
+    assert faults(lines) == 0
+
+
+@pytest.mark.parametrize("ports, missing", [(["VDDA", "RES"], "VSSA"), (["VSSA", "RES"], "VDDA")])
+def test_ring_net_that_is_no_port(tmp_path, capsys, ports, missing):
+    path = build(tmp_path, "ring_double")
+    code, lines = run_with_netlist(path, "ring_double", EXPECT["ring_double"], netlist(tmp_path, "ring_double", ports),
+                                   capsys)
+    assert code == 0
+    assert faults(lines) == 1
+    assert any(f"labelled {missing}" in line for line in lines)
+
+
+def test_unlabelled_ring_with_a_netlist(tmp_path, capsys):
+    def unlabel(cell, drawn):
+        cell.shapes(cell.layout().layer(METAL1[0], 25)).clear()
+    path = build(tmp_path, "ring_pplus", unlabel)
+    code, lines = run_with_netlist(path, "ring_pplus", EXPECT["ring_pplus"], netlist(tmp_path, "ring_pplus", ["VSSA"]),
+                                   capsys)
+    assert faults(lines) == 1
+    assert any("with no net" in line for line in lines)
+
+
+def test_missing_netlist(tmp_path, capsys):
+    path = build(tmp_path, "ring_pplus")
+    code, _ = run_with_netlist(path, "ring_pplus", EXPECT["ring_pplus"], tmp_path / "none.spice", capsys)
+    assert code == 1
+
+
+def test_netlist_without_the_cell(tmp_path, capsys):
+    path = build(tmp_path, "ring_pplus")
+    other = netlist(tmp_path, "ring_nwell", ["VSSA"])
+    code, _ = run_with_netlist(path, "ring_pplus", EXPECT["ring_pplus"], other, capsys)
+    assert code == 1
+
+
+def test_garbled_netlist(tmp_path, capsys):
+    path = build(tmp_path, "ring_pplus")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_bytes(bytes(range(256)) * 4)
+    code, _ = run_with_netlist(path, "ring_pplus", EXPECT["ring_pplus"], garbled, capsys)
+    assert code == 1

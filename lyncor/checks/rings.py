@@ -11,6 +11,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+TEXT_PURPOSE = 25
 
 KINDS = ("pplus", "nwell")
 
@@ -44,7 +45,43 @@ def read_layers(path, name):
         index = layout.find_layer(db.LayerInfo(*layer))
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         regions[layer] = region.merged()
+
+    # collect the Metal1 labels
+    regions["labels"] = []
+    index = layout.find_layer(db.LayerInfo(METAL1[0], TEXT_PURPOSE))
+    if index is not None:
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                regions["labels"].append((text.string, text.position()))
+            shapes.next()
     return regions
+
+
+def read_ports(path, name):
+    """Ports of a cell's subcircuit in a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"{path}: no netlist")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return set(words[2:])
+    raise RingError(f"{path}: no subcircuit {name}")
+
+
+def ring_net(polygon, labels):
+    """Names of the Metal1 labels that sit on a ring's diffusion."""
+    region = db.Region(polygon)
+    return sorted({text for text, point in labels
+                   if not region.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()})
 
 
 def tie_regions(layers):
@@ -86,8 +123,12 @@ def sides(outer, inner):
     }
 
 
-def check(path, name, expected):
-    """Fault count of a cell's rings against the expected count of each kind; prints a line per ring."""
+def check(path, name, expected, ports=None):
+    """Fault count of a cell's rings against the expected count of each kind; prints a line per ring.
+
+    With the ports of the cell's netlist, a ring whose label names no port, or
+    that carries no label or two, is a fault too, because it floats or shorts.
+    """
     layers = read_layers(path, name)
     dbu = layers["dbu"]
     ties = tie_regions(layers)
@@ -109,6 +150,12 @@ def check(path, name, expected):
                   f"at ({hole.left * dbu:.3f}, {hole.bottom * dbu:.3f}), "
                   + (f"no contact on the {', '.join(bare)} side" if bare else "contacted on all four sides"))
             faults += len(bare)
+            if ports is not None:
+                nets = ring_net(polygon, layers["labels"])
+                if len(nets) != 1 or nets[0] not in ports:
+                    print(f"{name}: {kind} ring {number} is labelled {', '.join(nets) or 'with no net'}, "
+                          "which is not one port of the netlist")
+                    faults += 1
 
         # count the rings not found
         missing = expected[kind] - len(rings)
@@ -122,6 +169,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="count gaps and uncontacted sides of guard rings in a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", help="SPICE netlist of the cell, whose ports each ring's label must name")
     parser.add_argument("--expect", type=expectation, action="append", required=True, metavar="KIND=N",
                         help="closed rings of a kind (pplus or nwell) the cell must hold; a kind not named is not judged")
     args = parser.parse_args(argv)
@@ -130,7 +178,8 @@ def main(argv=None):
         parser.error("a kind is expected twice")
 
     try:
-        faults = check(args.gds, args.cell, expected)
+        ports = read_ports(args.netlist, args.cell) if args.netlist is not None else None
+        faults = check(args.gds, args.cell, expected, ports)
     except RingError as error:
         print(f"rings: {error}", file=sys.stderr)
         return 1

@@ -33,8 +33,8 @@ def build(layout, top, size):
     if w * l > MAX_UNIT_AREA or w * l * AREA_PF > MAX_UNIT_PF:
         raise ValueError(f"a {w} x {l} um cap_cmim is larger than the kit allows")
 
-    # place units in a near-square grid
-    columns = math.ceil(math.sqrt(units))
+    # place units in a near-square grid, or in the columns asked
+    columns = size.get("columns") or math.ceil(math.sqrt(units))
     grid_rows = math.ceil(units / columns)
     unit = layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)})
     plate = layer_box(unit, TOPMETAL1)

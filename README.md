@@ -19,6 +19,11 @@ backend turns the slices' thermometer code T1 to T15 into D[3:0] with bubble
 correction, and clock_buffer drives the fifteen slices' clock.
 doc/digital_half.md gives their layout, sizing and figures.
 
+flash_adc is the whole converter, drawn from those cells and wired by the
+project's grid router (lyncor/layout/router.py), with the analog half in a
+double guard ring and the digital half in its own ring under a GDS 16/0 box.
+doc/adc_top.md gives its floorplan, pins, area, router and first timing.
+
 ## Set-up and use
 
 On a fresh machine, two commands do all of the work:
@@ -27,6 +32,7 @@ On a fresh machine, two commands do all of the work:
 |---|---|
 | `make` | builds every layout and netlist, then runs `signoff run` on each configuration |
 | `make test` | runs the unit tests |
+| `make floorplan` | draws doc/flash_adc_floorplan.png from the top's GDS |
 
 `bash .ci/run` installs the Python packages in requirements.txt (and the
 Debian package `time` where /usr/bin/time is missing), runs both commands,
@@ -62,7 +68,8 @@ every run uses one thread while the runs go in parallel.
 
 | Configuration | File | Cells |
 |---|---|---|
-| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c, gate_inv, gate_nand2, gate_nor2, gate_nor4, gate_xor2, gate_maj3, gate_outbuf, gate_row, backend, clock_buffer |
+| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c, gate_inv, gate_nand2, gate_nor2, gate_nor4, gate_xor2, gate_maj3, gate_outbuf, gate_row, backend, clock_buffer, flash_adc |
+| primitives | signoff/primitives.toml | router_4, router_16, router_64 |
 
 The locked specification is copied into signoff/ unchanged (the files
 *.limits.toml). The flash_adc configuration is named flash_adc-$mc and
@@ -87,6 +94,11 @@ The guard-ring check reads a GDS and prints `faults = N` for the rings of one
 cell, for example:
 
     python3 -m lyncor.checks.rings build/gds/ring_double.gds --cell ring_double --expect pplus=1 --expect nwell=1
+
+With `--netlist FILE` it also counts a ring whose label names no port of the
+cell's subcircuit in FILE. The rings bench of flash_adc runs it on the top
+with the extracted netlist, for the row guard_ring, and the fault ring_gap
+must fail that row.
 
 signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item
