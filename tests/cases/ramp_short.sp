@@ -15,6 +15,13 @@
 .csparam vrefn='vrefn'
 .csparam lsb='(vrefp - vrefn) / 16'
 
+* At the default trtol of 7 the trapezoidal rule takes steps of up to 0.3 ns
+* across the clock edges. Some runs then stopped at an edge with "timestep
+* too small": the PSP model's evaluation had returned NaN there, and every
+* shorter step failed after it. trtol = 1 keeps the steps at the edges short.
+* It costs about a third more time, and reltol keeps its default.
+.options trtol=1
+
 * supplies and references
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

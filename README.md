@@ -100,6 +100,11 @@ cell's subcircuit in FILE. The rings bench of flash_adc runs it on the top
 with the extracted netlist, for the row guard_ring, and the fault ring_gap
 must fail that row.
 
+tests/cases/ramp_short.sp with tests/cases/ramp_short.toml is a first form of
+the ramp bench (eight conversions on the extracted top), run by hand with
+`signoff sim tests/cases/ramp_short.toml ramp_short -j 3` and not part of
+`make`. doc/adc_top.md gives its figures.
+
 signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.

@@ -34,9 +34,8 @@ VSSD.
 The analog half holds, from left to right, the VIN reservoir (four 70.7 µm
 cap_cmim units in one column), the ladder, the fifteen tap capacitors and the
 VIN bus. Each tap capacitor sits beside its ladder tap and is joined to it on
-Metal1. The reservoir's top plate feeds the VIN bus (Metal2, 1 µm wide)
-through a TopMetal1 strap and one via stack from TopMetal1 down to Metal2.
-Its bottom plate, the ladder's substrate strip and every capacitor's VSSA
+Metal1. The reservoir's top plate feeds the VIN bus, a TopMetal1 strap 4 µm
+wide beside the capacitors. Its bottom plate, the ladder's substrate strip and every capacitor's VSSA
 strip are tied to the p+ ring. The half is enclosed by the double ring, a p+
 ring on VSSA inside an n-well ring on VDDA.
 
@@ -51,8 +50,23 @@ Metal4 below the clock buffer.
 
 Each tap runs straight from its ladder pin to its slice's VREF input on
 Metal4, and VIN runs from the bus to each slice's VIN input on Metal3 at the
-same height, so both cross the rings on metal above Metal1. The slices' clock
+same height, so both cross the rings on metal above Metal1. Both wires are
+0.6 µm wide, and their via stacks hold arrays of cuts (three in a row at the
+ladder and at the slices, two by two under the VIN bus). The slices' clock
 comes from the clock buffer on a 1 µm Metal5 spine over the slices' centres.
+
+All fifteen slices kick VIN at the same clock edge, so the wiring between the
+reservoir and the slices' input gates must stay low in resistance. In the
+first drawing, with a 1 µm Metal2 bus, 0.2 µm branches and single cuts, the
+extracted resistance from the VIN pin to the input gates was 84 Ω to 95 Ω,
+of which 25 Ω to 27 Ω lie inside the slice (gate wiring and poly). The first
+extracted ramp then read every sample 26 mV to 28 mV above a transition one
+code low at ff_hot and ss_cold. With the TopMetal1 bus, the wide branches
+and the cut arrays, the resistance from each reservoir plate to the input
+gates is 37 Ω to 38 Ω, and three of those four samples read right (section
+First timing). The resistances come from the extracted netlist of
+`signoff run signoff/flash_adc.toml --only drc,lvs,pex`, solved as a
+resistor network from the plate's node to each gate node.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -104,3 +118,90 @@ and contacted on all four sides, each labelled with a port, and prints
 ring_gap (tests/faults/ring_gap.patch) cuts a slot one grid step high across
 the VSSA ring's Activ on the side that faces the digital half. The check
 then finds one p+ ring fewer than expected and prints `faults = 1`.
+
+## First timing
+
+tests/cases/ramp_short.sp is a first form of the ramp bench. It runs one
+conversion that only sets the latches and then eight counted ones at
+10 MS/s, with VIN ramping through 1 kΩ so that it is sampled twice in each
+of the codes 6 to 9, 26 mV or more from a transition. It prints each code and
+sampled VIN, the count of codes that differ from the ideal code of that VIN,
+and ngspice's statistics (`rusage all`). tests/cases/ramp_short.toml is the
+flash_adc configuration's library, cells and [spice] table with this one
+bench, so that it runs on the extracted top with `options = "klu rshunt=1e12"`:
+
+    signoff sim tests/cases/ramp_short.toml ramp_short -j 3
+
+Each corner is one ngspice run of one thread, 905 ns of transient.
+
+| Corner | Converged | Codes (ideal 6 6 7 7 8 8 9 9) | Errors | Operating point | Transient | CPU s per conversion | Time points |
+|---|---|---|---|---|---|---|---|
+| tt | yes | 6 6 7 7 7 8 8 9 | 2 | 16.0 s | 293.5 s | 32.6 | 3212 |
+| ff_hot | yes | 6 6 7 7 7 8 8 9 | 2 | 95.7 s | 286.4 s | 31.8 | 3179 |
+| ss_cold | yes | 6 6 7 7 7 8 8 9 | 2 | 13.1 s | 279.6 s | 31.1 | 3230 |
+
+The figures are from that command on commit 564a6ec's layout with the deck's
+`.options trtol=1` (2026-12-23, three runs in parallel on the 8-core
+machine, 456 s wall and 1070 CPU-seconds with the extractions). Every corner
+converged at ngspice's default reltol. The operating point at ff_hot needed
+source stepping after gmin stepping had failed, which is most of its 96 s.
+
+The operating point is the total analysis time less the transient analysis
+time. CPU seconds per conversion are the transient time over the nine
+simulated conversions.
+
+### Convergence
+
+The deck first ran at ngspice's defaults, and not every corner finished:
+
+| Run | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| first drawing (VIN bus on Metal2), default trtol | stopped at 405.6 ns | converged, 4 errors | converged, 4 errors |
+| VIN bus on TopMetal1, default trtol | converged, 1 error, 196.6 s of transient, 10.1 s operating point | stopped at 205.6 ns | converged, 1 error |
+| the same with `.options trtol=1` | converged, 2 errors | converged, 2 errors | converged, 2 errors |
+
+Each stop was "timestep too small" within a nanosecond after a clock edge
+(5 ns + k·50 ns), with the last time point taking 1313 Newton iterations.
+On the schematic top the deck stopped at ss_cold at 55.6 ns, the falling
+edge that ends the first cycle. A floating-point trap in that run stopped
+inside the PSP model's evaluation, on a comparator's precharge PMOS, while
+the slice clock stood 24 mV above VDD. The kit's psp103.va has no voltage
+limiting ($limit), so nothing keeps a Newton iterate inside the model's
+range, and once the evaluation had returned NaN every shorter step failed
+too. The failure followed the step history rather than the corner: on the
+schematic at ss_cold, gmin = 1e-9, rshunt = 1e9, a 2 ns clock edge and gear
+integration each moved the stop to another edge, and Sparse in place of KLU
+stopped at the same one. Two settings took the schematic past every edge of
+the window tried: `maxord=1` (backward Euler, twice the time) and
+`trtol=1`. With trtol = 1 the schematic deck converged at tt and ss_cold
+with every code right, and the extracted deck converged at all three
+corners. The deck therefore sets `.options trtol=1`, which keeps the time
+steps short at the clock edges. reltol keeps its default. These probes ran
+ngspice directly on copies of the run folders of `signoff sim`, with one
+option changed at a time.
+
+### What the eight codes show
+
+With trtol = 1 the extracted top read code 4's second sample as 7 instead of
+8 (VIN 25.9 mV above the 1.65 V transition) and code 6's first sample as 8
+instead of 9 (26.5 mV above 1.775 V), at all three corners. With the default
+trtol, code 4's sample read right at tt and ss_cold. Samples that lie 26 mV
+above a transition are therefore read low by some comparators, and how low
+depends on the integration's accuracy at the edge. The slice offset bench
+gives a mean offset of a few mV at these common modes, so the kick that the
+ADC's wiring adds is the likely cause: VIN is kicked by fifteen slices
+through the shared bus, each tap by one slice through its own line. It is
+not resolved here. The ramp bench's DNL and INL rows will measure it, and
+the kickback bench's vin_error row measures the kick itself.
+
+The CPU time is far above the architecture's estimate. The schematic top
+took 8 s a conversion in this deck at tt (72 CPU-seconds at the default
+trtol), against 3.3 s in the architecture's probe, and the extracted top
+22 s at the default trtol and 33 s with trtol = 1. The extracted netlist
+holds about 10,000 resistors of Magic's "rc" extraction, and the matrix
+factor took 124 of the 207 s of analysis at tt at the default trtol. At
+33 s a conversion the CI ramp of 122 conversions would take about 65
+CPU-minutes a run, and its five runs about 330, against the 40 CPU-minutes
+that the architecture's budget gives them and the 150 of the whole CI. The
+ramp bench's issue must cut that cost (for example fewer conversions in CI,
+or the top extracted with "c") before the ramp rows can run in CI.
