@@ -117,11 +117,13 @@ $(BUILD)/netlist/flash_adc.spice: $(NETLIST_SOURCES)
 	$(PYTHON) -m lyncor.netlist.write flash_adc -o $@
 
 # sign-off, one configuration after the other
+# Only flash_adc has the Monte Carlo switch mc in its [vars].
 signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run signoff/$$config.toml -D mc=$(MC)"; \
+	  defines=""; grep -q '^mc = ' signoff/$$config.toml && defines="-D mc=$(MC)"; \
+	  echo "signoff run signoff/$$config.toml $$defines"; \
 	  /usr/bin/time -f "%e %U %S" -o $(BUILD)/$$config.time \
-	    signoff run signoff/$$config.toml -D mc=$(MC) || status=1; \
+	    signoff run signoff/$$config.toml $$defines || status=1; \
 	  tail -n 1 $(BUILD)/$$config.time | awk -v name=$$config \
 	    '{ printf "%s: %.1f minutes wall, %.1f CPU-minutes\n", name, $$1 / 60, ($$2 + $$3) / 60 }'; \
 	done; exit $$status

@@ -45,10 +45,13 @@ Serious findings
    * - R3
      - CI time with the ramp at three corners, Monte Carlo and the DNL faults.
      - serious
-     - CI prints the core count and the CPU-minutes of each sign-off run. The
-       CI form of the ramp and the timing of one extracted ramp come with the
-       ADC top.
-     - .ci/run output. The ramp part is pending with the ADC top.
+     - CI prints the core count and the CPU-minutes of each sign-off run.
+       Eight conversions on the extracted top took 31 to 33 CPU-seconds each
+       at the three corners, so the CI ramp of 122 conversions would take
+       about 65 CPU-minutes a run, over its budget (doc/adc_top.md, First
+       timing).
+     - .ci/run output, and the ramp_short run of doc/adc_top.md. The CI form
+       of the ramp is pending with the ramp bench.
    * - R4
      - PTAT span and range with a gain of 27.
      - serious

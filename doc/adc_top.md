@@ -97,8 +97,18 @@ and the output bits D0 to D3 are routed by the router on Metal3 and Metal4
 above its own Metal1 and Metal2, and the slices use Metal1 to Metal3, so the
 channel between them is routed one pair of metals higher than the default.
 
-The router's test cells router_4, router_16 and router_64 are signed off in
-signoff/primitives.toml.
+The router's test cells router_4, router_16 and router_64 hold 4, 16 and 64
+nets. Each is two rows of single-finger sg13_hv_nmos facing a routing
+channel, and the router joins gates and drains in groups of four nets that
+cross each other. router_16 also holds a cap_cmim whose PLUS plate (on
+TopMetal1) leaves through a stack down to Metal5 and whose MINUS plate (on
+Metal5) the router reaches through a stack from Metal2. All three pass drc,
+lvs and pex in signoff/primitives.toml, and the fault spacing_cut, which
+routes them on a 0.45 µm grid so that wires on neighbouring tracks stand
+0.19 µm apart, fails drc. tests/test_router.py covers a blocked track, two
+crossing nets, an off-grid pin, a pin on Metal5, a walled-in pin, a failed
+net that must leave its track free, and a pin above the metals that the
+router reads.
 
 ## Sign-off
 
