@@ -217,7 +217,7 @@ def test_pin_above_the_router_metals_fails(cell):
         router.Router(cell, pya.DBox(0, 0, 4, 4)).route("PLATE", pins)
 
 
-# Each case below fails on the router as it stands; its name says what the router must do.
+# Cases of bugs that the first router had, fixed since; each name says what the router must do.
 
 def test_pin_above_the_router_metals_names_the_net(cell):
     pins = [pin(cell, TOPMETAL1, 2.0, 2.0, 1.64, 1.64), pin(cell, METAL1, 0.5, 0.5)]

@@ -110,31 +110,36 @@ not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
 The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
-ae26a76 on the 8-core machine (2026-12-23, empty HOME). CI took 14.8 minutes
-wall and 65.7 CPU-minutes in all; signoff printed 11.7 minutes wall and 62.7
-CPU-minutes for flash_adc. The split over benches is the sum, over each
-bench's run folders, of the time from the deck being written to its last log
-being written. Those sums fall 1.0 CPU-minute short of signoff's total, and
-the table gives that remainder to DRC, LVS and extraction, which were not
-timed apart. Other work shared the machine during the run, so the offset
-figure reads higher than the 22.9 CPU-minutes of the earlier run of 4fc1d3a.
+796e86e on the 8-core machine (2026-12-23, empty HOME). CI took 19.1 minutes
+wall and 76.4 CPU-minutes in all; signoff printed 14.3 minutes wall and 71.3
+CPU-minutes for flash_adc and 1.5 minutes wall and 1.9 CPU-minutes for
+primitives. The split over benches and faults is the sum, over each one's run
+folders, of the time from the first file being written to the last. Those
+sums fall 3.1 CPU-minutes short of signoff's total for flash_adc, and the
+table gives that remainder to DRC, LVS, extraction and the faults' rebuilds,
+which were not timed apart. No other work shared the machine during the run.
 
 | Run | Runs | CPU-minutes | Budget (architecture, CI budget) |
 |---|---|---|---|
-| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 27.6 | 25 |
-| slice hold and hold_mc | 43 | 11.3 | 9 |
-| fault half_width_input_offset, on offset_3sigma_tt | 120 | 8.6 | 8 |
-| backend bench, 3 corners | 3 | 13.3 | not budgeted |
-| gates and clock benches, 3 corners each | 6 | 0.7 | not budgeted |
-| ladder_current and ladder_tap_error_mc | 43 | 0.1 | not budgeted |
-| DRC, LVS and extraction of the 22 cells | | 1.0 | 10 |
-| package install, layouts, netlists and unit tests | | 3.0 | 5 |
-| whole CI | | 65.7 | 150 |
+| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 29.7 | 25 |
+| slice hold and hold_mc | 43 | 12.4 | 9 |
+| fault half_width_input_offset, on offset_3sigma_tt | 121 | 10.2 | 8 |
+| backend bench, 3 corners | 3 | 14.2 | not budgeted |
+| gates and clock benches, 3 corners each | 6 | 0.9 | not budgeted |
+| ladder_current and ladder_tap_error_mc | 43 | 0.2 | not budgeted |
+| rings bench on the top, and the fault ring_gap | 7 | 0.8 | part of the 10 below |
+| DRC, LVS and extraction of the 23 cells of flash_adc, fault rebuilds | | 3.1 | 10 |
+| primitives: the three router cells and the fault spacing_cut | | 1.9 | 10 (with latches) |
+| package install, layouts, netlists and unit tests | | 3.2 | 5 |
+| whole CI | | 76.4 | 150 |
 
-The slice rows run over their budget lines by 2.6 and 2.3 CPU-minutes, and
-the back end's 13.3 CPU-minutes have no line of their own in the
-architecture's budget. A 2-core machine would need about 33 minutes for the
-same CI, by the CPU-minutes; no 2-core run has been made.
+The slice rows run over their budget lines by 4.7 and 3.4 CPU-minutes, the
+offset fault by 2.2, and the back end's 14.2 CPU-minutes have no line of
+their own in the architecture's budget. A 2-core machine would need about 38
+minutes for the same CI, by the CPU-minutes; no 2-core run has been made.
+The ramp, power and kickback benches are not in CI yet. The first timing of
+the extracted top (doc/adc_top.md) puts one CI ramp run at about 65
+CPU-minutes, far over the ramp's budget line of 40 for five runs.
 
 ## Repository
 
