@@ -8,7 +8,7 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from primitives import (  # noqa: E402
-    DIGIBND, METAL1, METAL2, METAL2_WIDTH, METAL3, METAL_MIN_AREA, TEXT_PURPOSE, VIA2, VIA_HALF, VIA_REACH, box,
+    DIGIBND, METAL1, METAL2, METAL2_WIDTH, METAL3, METAL4, METAL_MIN_AREA, TEXT_PURPOSE, VIA2, VIA3, VIA_HALF, VIA_REACH, box,
     label, load_sizes, new_cell, snap, via1, write_flat,
 )
 from gates import build_gate  # noqa: E402
@@ -16,8 +16,6 @@ from stdcell import HEIGHT, NTAP_HEIGHT, PTAP_HEIGHT  # noqa: E402
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "gates.toml"
 
-VIA3 = (49, 0)
-METAL4 = (50, 0)
 WIRE_WIDTH = 0.2
 WIRE_SPACE = 0.21
 WIRE_PITCH = WIRE_WIDTH + WIRE_SPACE

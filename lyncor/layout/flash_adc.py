@@ -8,13 +8,11 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import router  # noqa: E402
-from primitives import DIGIBND, METAL1, METAL2, METAL3, METAL5, THICKGATEOX, TOPMETAL1, box, label, load_sizes, \
-    new_cell, snap, write_flat  # noqa: E402
+from primitives import DIGIBND, METAL1, METAL2, METAL3, METAL4, METAL5, TEXT_PURPOSE, THICKGATEOX, TOPMETAL1, box, label, \
+    load_sizes, new_cell, snap, write_flat  # noqa: E402
 from rings import double_ring, grown, sized_pplus  # noqa: E402
 
 DESIGN = Path(__file__).resolve().parents[1] / "design"
-METAL4 = (50, 0)
-TEXT_PURPOSE = 25
 
 # ladder taps and slices
 TAPS = 15

@@ -3,17 +3,22 @@
 import heapq
 import itertools
 import math
+import sys
 from array import array
+from pathlib import Path
 
 import pya
 
-GRID = 0.005
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from primitives import (  # noqa: E402
+    METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, box, snap,
+)
 
 # metals and the cuts above each, bottom up
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
-CUTS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
-NAMES = {(8, 0): "Metal1", (10, 0): "Metal2", (30, 0): "Metal3", (50, 0): "Metal4", (67, 0): "Metal5",
-         (126, 0): "TopMetal1"}
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
+CUTS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
+NAMES = dict(zip(METALS, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]))
 
 # rule values in um (M1.b and M1.e, Mn.b and Mn.e, TM1.a and TM1.b, V1.a, Vn.a, TV1.a)
 SPACE = {(8, 0): 0.22, (10, 0): 0.24, (30, 0): 0.24, (50, 0): 0.24, (67, 0): 0.24, (126, 0): 1.64}
@@ -42,34 +47,24 @@ class RouteError(Exception):
     pass
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def index_of(layer):
     if layer not in METALS:
         raise RouteError(f"layer {layer[0]}/{layer[1]} is no metal of the stack")
     return METALS.index(layer)
 
 
-def insert(cell, layer, left, bottom, right, top):
-    shape = pya.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
-    cell.shapes(cell.layout().layer(*layer)).insert(shape)
-    return shape
-
-
 def pad(cell, layer, x, y, vertical=True):
     """Via pad of a metal, long along its track; square on TopMetal1 and under TopVia1."""
     if layer == METALS[-1]:
         half = TOP_PAD / 2
-        return insert(cell, layer, x - half, y - half, x + half, y + half)
+        return box(cell, layer, x - half, y - half, x + half, y + half)
     if vertical is None:
         half = TOP_VIA_PAD / 2
-        return insert(cell, layer, x - half, y - half, x + half, y + half)
+        return box(cell, layer, x - half, y - half, x + half, y + half)
     along, across = PAD_HALF, PAD_ACROSS / 2
     if vertical:
-        return insert(cell, layer, x - across, y - along, x + across, y + along)
-    return insert(cell, layer, x - along, y - across, x + along, y + across)
+        return box(cell, layer, x - across, y - along, x + across, y + along)
+    return box(cell, layer, x - along, y - across, x + along, y + across)
 
 
 def stack(cell, x, y, low, high, horizontal=None, columns=1, rows=1):
@@ -96,7 +91,7 @@ def stack(cell, x, y, low, high, horizontal=None, columns=1, rows=1):
                 half_x, half_y = max(half_x, TOP_PAD / 2), max(half_y, TOP_PAD / 2)
             if 4 * half_x * half_y < MIN_AREA:
                 half_x, half_y = (half_x, MIN_AREA / 4 / half_x) if half_x >= half_y else (MIN_AREA / 4 / half_y, half_y)
-            insert(cell, METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
+            box(cell, METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
     for level in range(first, last):
         cut = CUTS[level]
         half = CUT_SIZE[cut] / 2
@@ -105,7 +100,7 @@ def stack(cell, x, y, low, high, horizontal=None, columns=1, rows=1):
             for row in range(rows):
                 cx = x + (column - (columns - 1) / 2) * pitch
                 cy = y + (row - (rows - 1) / 2) * pitch
-                insert(cell, cut, cx - half, cy - half, cx + half, cy + half)
+                box(cell, cut, cx - half, cy - half, cx + half, cy + half)
 
 
 def array_half(cut, count):
@@ -118,7 +113,7 @@ def run(cell, layer, x0, y0, x1, y1, width=WIRE):
     if abs(x1 - x0) > EPSILON and abs(y1 - y0) > EPSILON:
         raise RouteError(f"a run from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
     half = width / 2
-    return insert(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+    return box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
 class Router:
@@ -456,8 +451,8 @@ class Router:
             for state, joint in accesses.items():
                 x, y = self.place(joint[2])
                 if joint[0] == "stub":
-                    box = joint[3]
-                    insert(self.cell, METALS[joint[1]], box.left, box.bottom, box.right, box.top)
+                    stub = joint[3]
+                    box(self.cell, METALS[joint[1]], stub.left, stub.bottom, stub.right, stub.top)
                 elif joint[1] != state[0]:
                     stack(self.cell, x, y, METALS[state[0]], METALS[joint[1]], self.horizontal)
             self.drawn.append((net, shapes))
