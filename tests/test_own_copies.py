@@ -127,3 +127,60 @@ def test_command_line(capsys, tmp_path):
     assert own_copies.main([str(variant(tmp_path, "max = 36", "max = 35")), "--root", str(ROOT)]) == 1
     assert own_copies.main([str(tmp_path / "none.toml")]) == 2
     print(capsys.readouterr().out)
+
+
+HOT_LOW = '''
+[[spec]]
+name = "offset_sigma_hot"
+figure = "offset.offset_mv"
+cell = "adc_slice"
+max = 12
+unit = "mV"
+samples = 40
+statistic = "sigma"
+corners = ["ff_hot"]
+at = {vcm = 2.525, vdd = 3.0}
+'''
+
+
+def with_row(tmp_path, row, fails=None):
+    """The real configuration with one more row, and the offset fault aimed at another row if asked."""
+    text = CONFIG.read_text() + row
+    if fails:
+        text = text.replace('fails = "spec:offset_3sigma_tt"', f'fails = "spec:{fails}"')
+    path = tmp_path / "signoff" / "flash_adc.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_row_at_own_supply_is_no_copy(tmp_path):
+    print("a sigma row at ff_hot and 3.0 V, which no locked row sets")
+    comparisons = own_copies.compare(with_row(tmp_path, HOT_LOW), ROOT)
+    assert report(comparisons) == []
+    assert "offset_sigma_hot" not in [comparison.copy["name"] for comparison in comparisons]
+
+
+def test_row_at_locked_supply_is_a_copy(tmp_path):
+    # idd sets vdd = 3.3, so a one-corner idd row at 3.3 V must match it
+    row = '''
+[[spec]]
+name = "idd_tt"
+figure = "power.idd_ua"
+cell = "flash_adc"
+max = 500
+unit = "uA"
+corners = ["tt"]
+at = {vdd = 3.3, fclk = 1e7}
+'''
+    print("an idd row at tt and 3.3 V with a looser max")
+    found = report(own_copies.compare(with_row(tmp_path, row), ROOT))
+    assert any(difference.startswith("max") for difference in found)
+
+
+def test_fault_on_row_of_own_conditions_fails(tmp_path):
+    print("the offset fault aimed at the 3.0 V row")
+    path = with_row(tmp_path, HOT_LOW, fails="offset_sigma_hot")
+    found = report(own_copies.compare(path, ROOT))
+    assert any("copies no locked row" in difference for difference in found)
+    assert own_copies.main([str(path), "--root", str(ROOT)]) == 1

@@ -69,10 +69,16 @@ def main(argv=None):
     parser.add_argument("--vcm", default="0.775,1.65,2.525")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
     args = parser.parse_args(argv)
-    corner = corners()[args.corner]
+    corner = dict(corners()[args.corner])
+    corner.update({key: value for key in ("temp", "vdd") if (value := getattr(args, key)) is not None})
     levels = [float(value) for value in args.vcm.split(",")]
 
+    where = args.corner
+    if args.temp is not None or args.vdd is not None:
+        where += f", {corner['temp']:g} °C, {corner['vdd']:g} V"
     print(f"| Sizing | Corner | vcm (V) | Mean (mV) | Sigma (mV) | Mean ± 3 sigma (mV) |")
     print(f"|---|---|---|---|---|---|")
     failed = 0
@@ -92,11 +98,11 @@ def main(argv=None):
                 missing = offsets.count(None)
                 if missing:
                     failed += missing
-                    print(f"| {label} | {args.corner} | {vcm} | {missing} runs gave no offset | | |")
+                    print(f"| {label} | {where} | {vcm} | {missing} runs gave no offset | | |")
                     continue
                 mean = statistics.fmean(offsets)
                 sigma = statistics.stdev(offsets)
-                print(f"| {label} | {args.corner} | {vcm} | {mean:.2f} | {sigma:.2f} "
+                print(f"| {label} | {where} | {vcm} | {mean:.2f} | {sigma:.2f} "
                       f"| {mean - 3 * sigma:.1f} to {mean + 3 * sigma:.1f} |", flush=True)
     return 1 if failed else 0
 

@@ -89,6 +89,14 @@ def differences(copy, locked, corners):
     return found
 
 
+def own_conditions(row, locked):
+    """True for a row that sets a temperature or supply which no locked row of its figure sets."""
+    conditions = row.get("at", {})
+    peers = [other.get("at", {}) for other in locked.values() if other.get("figure") == row.get("figure")]
+    return any(key in conditions and all(peer.get(key) != conditions[key] for peer in peers)
+               for key in ("temp", "vdd"))
+
+
 def compare(config_path, root=None):
     """Compare every own copy of a locked row with that row; raises CopyError when nothing can be compared."""
     config_path = Path(config_path)
@@ -97,8 +105,10 @@ def compare(config_path, root=None):
     locked, corners = locked_part(config, root)
     figures = {row.get("figure") for row in locked.values()}
 
-    # Find the one-corner copies
-    copies = [row for row in config.get("spec", []) if "corners" in row and row.get("figure") in figures]
+    # Find the one-corner copies. A row at a temperature or supply of its
+    # own (offset_sigma_hot_low) adds a condition and is no copy.
+    candidates = [row for row in config.get("spec", []) if "corners" in row and row.get("figure") in figures]
+    copies = [row for row in candidates if not own_conditions(row, locked)]
     if not copies:
         raise CopyError(f"{config_path}: no own row copies a locked row at fewer corners")
 
@@ -113,6 +123,16 @@ def compare(config_path, root=None):
         else:
             comparison.differences += differences(copy, row, corners)
         comparisons.append(comparison)
+
+    # A fault may stand on a copy, never on a row of its own conditions.
+    for fault in config.get("fault", []):
+        target = str(fault.get("fails", "")).removeprefix("spec:")
+        for row in candidates:
+            if row["name"] == target and row not in copies:
+                comparison = Comparison(row, None, target)
+                comparison.differences.append(f"fault {fault.get('name')} fails it, but it sets conditions "
+                                              "of its own and copies no locked row")
+                comparisons.append(comparison)
     return comparisons
 
 
