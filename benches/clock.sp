@@ -2,9 +2,9 @@
 
 * The column is 15 sections of one tap pitch each, with the wcs wiring and
 * the largest slice load of the three corners (ff_hot), both from
-* python3 -m lyncor.analysis.clock_load --corner tt --corner ff_hot --corner ss_cold
+* python3 -m lyncor.studies.clock_load --corner tt --corner ff_hot --corner ss_cold
 .param fclk=1e7 tedge=1n rsource=100
-.param rwire=1.854 cwire=5.557f cslice=14.65f
+.param rwire=1.854 cwire=5.557f cslice=11.66f
 .param ctap='cslice + cwire'
 
 * supply and clock source

@@ -25,9 +25,13 @@ Serious findings
      - serious
      - Input pair 16/1 in four fingers, cross-coupled NMOS 2/0.9, PMOS 1/0.4.
        doc/comparator.md holds the schematic Monte Carlo table of each sizing
-       tried at the three common modes.
+       tried at the three common modes. The corner crossings later showed a
+       miss at 125 °C and 3.0 V (mean - 3 sigma of -41.7 mV at ff), and the
+       tail was narrowed from 2/0.45 to 0.5/0.45.
      - Rows offset_sigma and offset_3sigma, 40 samples at each corner and at
-       0.775, 1.65 and 2.525 V, on the extracted slice.
+       0.775, 1.65 and 2.525 V, on the extracted slice, and the own rows
+       offset_sigma_hot_low and offset_3sigma_hot_low at ff, 125 °C and
+       3.0 V.
    * - R2
      - Kickback on VIN, which feeds fifteen gates while each tap feeds one.
      - serious
@@ -156,7 +160,7 @@ Minor findings
    * - An inverter trip near VDD/4 is too close to VT at ss_cold.
      - Skewed inverters of NMOS 2/0.45 and PMOS 0.5/0.6, with a trip of
        0.95 V at each corner.
-     - ``python3 -m lyncor.analysis.inverter_trip``, recorded in
+     - ``python3 -m lyncor.studies.inverter_trip``, recorded in
        doc/comparator.md.
    * - Histogram DNL resolution is ±2/H LSB.
      - Budget corrected in the plan.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lyncor.analysis.offset_study import KIT, run_deck
+from lyncor.studies.offset_study import KIT, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT_PATH = KIT / "libs.tech" / "klayout"

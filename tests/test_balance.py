@@ -1,7 +1,7 @@
 """Parasitic balance report"""
 import pytest
 
-from lyncor.analysis import balance
+from lyncor.studies import balance
 
 NETLIST = """* test
 .subckt adc_slice VIN VREF

@@ -8,8 +8,8 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, figure, run_ngspice
-from lyncor.analysis import clock_load
-from lyncor.analysis.clock_load import LoadError
+from lyncor.studies import clock_load
+from lyncor.studies.clock_load import LoadError
 
 VDD = 3.3
 BENCH = ROOT / "benches" / "clock.sp"

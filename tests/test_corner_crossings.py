@@ -57,12 +57,25 @@ def test_run_without_offset_is_counted(tmp_path):
     assert len(item.offsets[1.65]) == 2
 
 
-def test_garbled_offset_fails(tmp_path):
-    write_runs(tmp_path)
-    log = next((tmp_path / "offset").glob("*vcm_2.525*sample_1")) / "run.log"
+@pytest.mark.parametrize("text", ["offset_mv = nonsense\n", "offset_mv = 1\noffset_mv = 2\n"],
+                         ids=["garbled", "repeated"])
+def test_garbled_offset_counts_as_failed(tmp_path, text):
+    item = crossing()
+    write_runs(tmp_path, {**OFFSETS, 2.525: [-10.0, -4.0, -7.0]})
+    log = next((tmp_path / "offset").glob("*vcm_2.525*sample_3")) / "run.log"
+    log.write_text(text)
+    study.read_runs(item, tmp_path)
+    assert item.failed == 1
+
+
+def test_failed_run_fails_the_study(tmp_path, monkeypatch, capsys):
+    spec = tmp_path / "tt_27c_3v" / "spec"
+    write_runs(spec, {**OFFSETS, 2.525: [-10.0, -4.0, -7.0]})
+    write_values(spec)
+    log = next((spec / "offset").glob("*vcm_2.525*sample_3")) / "run.log"
     log.write_text("offset_mv = nonsense\n")
-    with pytest.raises(study.StudyError, match="garbled"):
-        study.read_runs(crossing(), tmp_path)
+    assert study.main(["--read", "--only", "tt_27c_3v", "--out", str(tmp_path)]) == 1
+    assert "1 runs without a figure" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("damage", ["no_log", "no_runs", "one_sample"])

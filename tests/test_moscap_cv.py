@@ -2,8 +2,8 @@
 import pytest
 
 from conftest import run_ngspice
-from lyncor.analysis import moscap_cv
-from lyncor.analysis.offset_study import corners
+from lyncor.studies import moscap_cv
+from lyncor.studies.offset_study import corners
 
 # oxide of sg13_hv_nmos, toxo = 7.4256 nm in the kit's model card
 COX = 3.9 * 8.854e-12 / 7.4256e-9 * 1e-12

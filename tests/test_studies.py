@@ -1,7 +1,7 @@
 """Parsing of the study scripts"""
 import pytest
 
-from lyncor.analysis import inverter_trip, offset_study
+from lyncor.studies import inverter_trip, offset_study
 from lyncor.netlist import write
 
 
@@ -53,7 +53,7 @@ def test_inverter_deck_uses_the_sizes():
 
 
 def test_kickback_array_scales_the_capacitors():
-    from lyncor.analysis import kickback_study
+    from lyncor.studies import kickback_study
     netlist = kickback_study.array_netlist(1.5, 30)
     lines = netlist.splitlines()
     assert sum(line.startswith("XSLICE") and line.endswith(" adc_slice") for line in lines) == 15
@@ -65,7 +65,7 @@ def test_kickback_array_scales_the_capacitors():
 
 
 def test_kickback_deck_sets_the_corner():
-    from lyncor.analysis import kickback_study
+    from lyncor.studies import kickback_study
     text = kickback_study.deck("* netlist", offset_study.corners()["ff_hot"])
     assert "mos_ff" in text and "res_bcs" in text and "cap_bcs" in text
     assert ".temp 125" in text and "VDDD vddd 0 3.6" in text
@@ -73,5 +73,5 @@ def test_kickback_deck_sets_the_corner():
 
 
 def test_kickback_figures_fail_on_missing_waves(tmp_path):
-    from lyncor.analysis import kickback_study
+    from lyncor.studies import kickback_study
     assert isinstance(kickback_study.run("* empty deck\n.end\n", tmp_path / "run", 3.3), str)

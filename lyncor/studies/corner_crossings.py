@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lyncor.studies.offset_study import printed
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/flash_adc.toml"
 LEVELS = (0.775, 1.65, 2.525)
@@ -52,7 +54,7 @@ class Crossing:
     runs: int = 0
     failed: int = 0
     trouble: dict = field(default_factory=dict)
-    cpu_minutes: float = 0.0
+    cpu_minutes: float | None = None
 
     @property
     def name(self):
@@ -69,19 +71,6 @@ class Crossing:
         """The end of mean ± 3 sigma that lies farther from zero."""
         mean, sigma = self.mean(vcm), self.sigma(vcm)
         return max(mean - 3 * sigma, mean + 3 * sigma, key=abs)
-
-
-def printed(text, name):
-    """Every value printed as 'name = number'; a garbled value raises."""
-    values = []
-    for line in text.splitlines():
-        key, equals, value = line.partition("=")
-        if equals and key.strip() == name:
-            try:
-                values.append(float(value))
-            except ValueError:
-                raise StudyError(f"{name} is garbled: {line.strip()!r}") from None
-    return values
 
 
 def folder_vcm(name):
@@ -107,11 +96,12 @@ def read_runs(crossing, spec):
         for key, marker in TROUBLE.items():
             crossing.trouble[key] = crossing.trouble.get(key, 0) + (marker in text)
         if folder.parent.name == "offset":
-            values = printed(text, "offset_mv")
-            if len(values) != 1:
+            # a missing, repeated or garbled figure counts as a failed run
+            value = printed(text, "offset_mv")
+            if value is None:
                 crossing.failed += 1
                 continue
-            crossing.offsets.setdefault(folder_vcm(folder.name), []).append(values[0])
+            crossing.offsets.setdefault(folder_vcm(folder.name), []).append(value)
 
     for vcm in LEVELS:
         if len(crossing.offsets.get(vcm, [])) < 2:
@@ -163,6 +153,10 @@ def simulate(crossing, samples, jobs, out):
         raise StudyError(f"{crossing.name}: signoff sim did not finish (exit {result.returncode})")
 
 
+def minutes(crossing):
+    return "not measured" if crossing.cpu_minutes is None else f"{crossing.cpu_minutes:.1f}"
+
+
 def table(crossings):
     """The crossing table of doc/comparator.md."""
     lines = [
@@ -178,7 +172,7 @@ def table(crossings):
             f"| {crossing.process} | {crossing.temp:g} | {crossing.vdd:.1f} | {sigmas} "
             f"| {crossing.mean(2.525):.2f} | {worst:.1f} | {max(crossing.flips):g} "
             f"| {max(crossing.both_high):g} | {crossing.failed} of {crossing.runs} "
-            f"| {crossing.trouble['fallback']} | {crossing.cpu_minutes:.1f} |")
+            f"| {crossing.trouble['fallback']} | {minutes(crossing)} |")
     return "\n".join(lines)
 
 
@@ -214,7 +208,7 @@ def main(argv=None):
             read_runs(crossing, out / "spec")
             read_values(crossing, out / "spec")
             print(f"{crossing.name}: sigma at 2.525 V {crossing.sigma(2.525):.2f} mV, "
-                  f"{crossing.failed} runs without a figure, {crossing.cpu_minutes:.1f} CPU-minutes", flush=True)
+                  f"{crossing.failed} runs without a figure, {minutes(crossing)} CPU-minutes", flush=True)
     except StudyError as error:
         print(f"error: {error}")
         return 1

@@ -6,7 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lyncor.analysis.offset_study import MODELS, corners, printed, run_deck
+from lyncor.studies.offset_study import MODELS, corners, printed, run_deck
 from lyncor.netlist import write
 
 DECK = """* decision time of adc_slice

@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lyncor.analysis import kickback
-from lyncor.analysis.moscap_cv import TAPS
-from lyncor.analysis.offset_study import MODELS, corners, run_deck
+from lyncor.studies.moscap_cv import TAPS
+from lyncor.studies.offset_study import MODELS, corners, run_deck
 from lyncor.analysis.waves import WaveError, load
 from lyncor.netlist import write
 

@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lyncor.analysis.offset_study import KIT, MODELS, corners, printed, run_deck
+from lyncor.studies.offset_study import KIT, MODELS, corners, printed, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted" / "adc_slice.spice"

@@ -5,7 +5,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lyncor.analysis.offset_study import MODELS, corners, run_deck
+from lyncor.studies.offset_study import MODELS, corners, run_deck
 
 # gate voltages of the sweep; the taps sit at 0.65 V + k x 0.125 V
 TAPS = {k: round(0.65 + 0.125 * k, 4) for k in range(1, 16)}

@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lyncor.analysis.offset_study import MODELS, corners, printed, run_deck
+from lyncor.studies.offset_study import MODELS, corners, printed, run_deck
 from lyncor.netlist import write
 
 

@@ -88,7 +88,12 @@ neighbour. backend and clock_buffer lie under the 16/0 box too.
 offset_3sigma_tt is an own copy of the locked row offset_3sigma at tt only,
 for the fault half_width_input_offset. `python3 -m lyncor.checks.own_copies
 signoff/flash_adc.toml` compares every such copy with its locked row, and
-tests/test_own_copies.py runs it in `make test`.
+tests/test_own_copies.py runs it in `make test`. offset_sigma_hot_low and
+offset_3sigma_hot_low are own rows of another kind. They hold the slice's
+offset at the top tap at ff, 125 °C and 3.0 V, a crossing that the
+specification's corners leave out, with the limits, samples and statistic of
+offset_sigma and offset_3sigma. Because they set a supply of their own they
+are not copies, and no fault may name them.
 
 The guard-ring check reads a GDS and prints `faults = N` for the rings of one
 cell, for example:
@@ -148,7 +153,8 @@ CPU-minutes, far over the ramp's budget line of 40 for five runs.
 | lyncor/design/ | one TOML file of sizes per cell; study/ holds the sizings tried |
 | lyncor/layout/ | KLayout generators |
 | lyncor/netlist/ | jinja2 templates and the netlist writer |
-| lyncor/analysis/ | post scripts and studies |
+| lyncor/analysis/ | post scripts of the benches, the back end's reference model and vectors, kickback figures |
+| lyncor/studies/ | studies that are run by hand and not by signoff (offset sizing, kickback, clock load, corner crossings and others); their tests run in `make test` |
 | benches/ | ngspice decks |
 | signoff/ | configurations, locked copies and pending |
 | tests/ | unit tests; cases/ holds inputs written here, faults/ the deliberate test bugs |

@@ -73,7 +73,7 @@ kit's quasi-static model does not show.
 
 The lowest taps sit near threshold at ss_cold, so each cell is sized from the
 least capacitance that the C-V curve gives at its own tap over the three
-corners. `python3 -m lyncor.analysis.moscap_cv --w 14.8 --l 1 --target
+corners. `python3 -m lyncor.studies.moscap_cv --w 14.8 --l 1 --target
 1.5e-12` sweeps one finger at 1 MHz and gave, in fF/µm² of gate area:
 
 | Gate (V) | tt | ff_hot | ss_cold |
@@ -107,7 +107,7 @@ At each rising edge every comparator's tail node falls by about 1 V, and the
 input gates couple that step onto VIN and the taps. VIN feeds fifteen gates
 and a tap feeds one, so VIN gets a reservoir many times a tap's capacitance,
 and the kick is then nearly common mode. The two were sized together with
-`python3 -m lyncor.analysis.kickback_study`, which builds fifteen schematic
+`python3 -m lyncor.studies.kickback_study`, which builds fifteen schematic
 adc_slice instances on the ladder, the tap capacitors and the reservoir from
 the cells' own templates, scales the capacitors, and runs one ngspice session
 a case and corner:
@@ -127,7 +127,7 @@ in both orders, a residue before the edge, an undecided comparator, a missing
 node) and against an ngspice run in which known charges land on 15 pF and
 1 pF, where the hand calculation gives 0.032 LSB.
 
-The table was made with `python3 -m lyncor.analysis.kickback_study --tap 1,1.5
+The table was made with `python3 -m lyncor.studies.kickback_study --tap 1,1.5
 --ratio 15,18,20 --jobs 8`. All figures are in LSB.
 
 | Tap (pF) | Reservoir (pF) | Corner | settle | vin_error tap 1 | tap 8 | tap 15 | input error tap 1 | tap 8 | tap 15 |
@@ -172,6 +172,23 @@ model gives such a finger a gate resistance of 572 Ω, against 36 Ω for the
 same width in 23 fingers (AC probe at 1.65 V), which slows the capacitor at
 the nanosecond scale. Only the sweep above, with the cells' own fingers,
 counts.
+
+The sweep above was made with the earlier comparator tail of 2 µm by 0.45 µm.
+The chosen case, 1.5 pF taps and 30 pF on VIN, was run again with the tail of
+0.5 µm by 0.45 µm in lyncor/design/adc_slice.toml and the capacitors
+unchanged, with `python3 -m lyncor.studies.kickback_study --tap 1.5 --ratio 20
+--jobs 3`, which took about 8.3 CPU-minutes. All figures are in LSB.
+
+| Corner | settle | vin_error tap 1 | tap 8 | tap 15 | input error tap 1 | tap 8 | tap 15 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.147 | 0.030 | 0.019 | 0.090 | 0.032 | 0.062 | 0.033 |
+| ff_hot | 0.153 | 0.057 | 0.005 | 0.158 | 0.057 | 0.086 | 0.098 |
+| ss_cold | 0.142 | 0.015 | 0.041 | 0.046 | 0.019 | 0.038 | 0.008 |
+
+Against the 1.5 / 30 lines of the table above, the settling is 0.001 to
+0.002 LSB lower, while the worst vin_error rises from 0.132 to 0.158 LSB and
+the worst input error from 0.083 to 0.098 LSB, both now at ff_hot and tap 15.
+Every figure stays below the own row's and the stretch row's 0.25 LSB.
 
 The offset bench (benches/offset.sp) models the two inputs of one slice after
 these sizes: 1.5 pF on the tap, and one fifteenth of the reservoir (2 pF)

@@ -39,7 +39,7 @@ and netlisted as that many single-finger devices in parallel.
 | Device | Instances | W/L (µm) | Fingers |
 |---|---|---|---|
 | Input pair | MINV, MINR | 16 / 1 | 4 each |
-| Tail | MTAIL | 2 / 0.45 | 1 |
+| Tail | MTAIL | 0.5 / 0.45 | 1 |
 | Cross-coupled NMOS | MXNV, MXNR | 2 / 0.9 | 1 |
 | Cross-coupled PMOS | MXPV, MXPR | 1 / 0.4 | 1 |
 | Precharge PMOS | MPOV, MPOR, MPDV, MPDR | 0.5 / 0.4 | 1 |
@@ -51,7 +51,7 @@ and netlisted as that many single-finger devices in parallel.
 The skewed inverters must trip low, because at the top tap the losing
 comparator output dips well below VDD/2 before it recovers. The PMOS is
 made longer (0.6 µm) rather than narrower to set the trip. A DC sweep of the
-inverter gives the trip levels below (`python3 -m lyncor.analysis.inverter_trip`).
+inverter gives the trip levels below (`python3 -m lyncor.studies.inverter_trip`).
 
 | Corner | Trip (V) |
 |---|---|
@@ -65,28 +65,33 @@ The input-referred offset was first taken on the schematic with fixed seeds 1
 to 40, at the three common modes of the offset rows. Each sample runs the
 offset bench (benches/offset.sp) once. The table was made with
 
-    python3 -m lyncor.analysis.offset_study --jobs 5 lyncor/design/adc_slice.toml \
+    python3 -m lyncor.studies.offset_study --jobs 5 lyncor/design/adc_slice.toml \
         lyncor/design/study/first_plan.toml lyncor/design/study/long_latch.toml
-    python3 -m lyncor.analysis.offset_study --jobs 5 --corner ss_cold
-    python3 -m lyncor.analysis.offset_study --jobs 5 --corner ff_hot
+    python3 -m lyncor.studies.offset_study --jobs 5 --corner ss_cold
+    python3 -m lyncor.studies.offset_study --jobs 5 --corner ff_hot
 
-The sizings differ only in the comparator. adc_slice is the sizing in use
-(input 16/1, cross-coupled NMOS 2/0.9, PMOS 1/0.4). first_plan is the plan's
+These runs were made before the corner crossings below, when
+lyncor/design/adc_slice.toml still had a tail of 2 µm by 0.45 µm, and with
+an earlier form of the offset bench, before the 1.5 pF tap and the 2 pF VIN
+share, so their means differ from those below. That sizing is
+kept as lyncor/design/study/strong_tail.toml, and its rows are labelled
+strong_tail here. The sizings differ only in the comparator. strong_tail has
+the input 16/1, cross-coupled NMOS 2/0.9 and PMOS 1/0.4. first_plan is the plan's
 first sizing (input 4/1, cross-coupled NMOS 1/0.45, PMOS 1/0.4). long_latch
 keeps the 16/1 input with cross-coupled NMOS 2/2 and PMOS 2/1. The limits are
 a sigma of 12 mV and a mean ± 3 sigma within ±36 mV.
 
 | Sizing | Corner | vcm (V) | Mean (mV) | Sigma (mV) | Mean ± 3 sigma (mV) |
 |---|---|---|---|---|---|
-| adc_slice | tt | 0.775 | 2.35 | 2.87 | -6.3 to 10.9 |
-| adc_slice | tt | 1.65 | -2.53 | 3.73 | -13.7 to 8.7 |
-| adc_slice | tt | 2.525 | -4.08 | 5.95 | -21.9 to 13.8 |
-| adc_slice | ss_cold | 0.775 | 3.30 | 2.79 | -5.1 to 11.7 |
-| adc_slice | ss_cold | 1.65 | -2.26 | 3.56 | -12.9 to 8.4 |
-| adc_slice | ss_cold | 2.525 | -3.85 | 6.34 | -22.9 to 15.2 |
-| adc_slice | ff_hot | 0.775 | 1.73 | 3.03 | -7.4 to 10.8 |
-| adc_slice | ff_hot | 1.65 | -2.84 | 4.09 | -15.1 to 9.4 |
-| adc_slice | ff_hot | 2.525 | -4.38 | 6.45 | -23.7 to 15.0 |
+| strong_tail | tt | 0.775 | 2.35 | 2.87 | -6.3 to 10.9 |
+| strong_tail | tt | 1.65 | -2.53 | 3.73 | -13.7 to 8.7 |
+| strong_tail | tt | 2.525 | -4.08 | 5.95 | -21.9 to 13.8 |
+| strong_tail | ss_cold | 0.775 | 3.30 | 2.79 | -5.1 to 11.7 |
+| strong_tail | ss_cold | 1.65 | -2.26 | 3.56 | -12.9 to 8.4 |
+| strong_tail | ss_cold | 2.525 | -3.85 | 6.34 | -22.9 to 15.2 |
+| strong_tail | ff_hot | 0.775 | 1.73 | 3.03 | -7.4 to 10.8 |
+| strong_tail | ff_hot | 1.65 | -2.84 | 4.09 | -15.1 to 9.4 |
+| strong_tail | ff_hot | 2.525 | -4.38 | 6.45 | -23.7 to 15.0 |
 | first_plan | tt | 0.775 | 1.05 | 5.74 | -16.2 to 18.3 |
 | first_plan | tt | 1.65 | -0.06 | 7.80 | -23.5 to 23.3 |
 | first_plan | tt | 2.525 | -0.52 | 13.24 | -40.3 to 39.2 |
@@ -97,9 +102,10 @@ a sigma of 12 mV and a mean ± 3 sigma within ±36 mV.
 The top tap sets the sizing. There the input pair runs at a large overdrive,
 so the mismatch of the cross-coupled pairs reaches the input almost
 undivided. The first sizing misses the sigma row there, and longer latch
-devices make it worse. The sizing in use leaves about half of the sigma limit
+devices make it worse. strong_tail leaves about half of the sigma limit
 and a third of the mean ± 3 sigma limit free at every corner on the
-schematic. The mean of a few mV comes from the two input networks, which
+schematic. At 125 °C and 3.0 V it does not, and the tail was narrowed to
+0.5 µm (see Corner crossings). The mean of a few mV comes from the two input networks, which
 differ (see the bench below), and changes sign between the bottom and the
 middle tap.
 
@@ -188,7 +194,7 @@ each end, so that both devices have their centroid on the row's axis. The
 comparator halves mirror each other about that axis. The wiring was laid out
 so that each matched net sees the same parasitics as its partner, because an
 imbalance of 0.6 fF on the outputs gave a systematic offset of about +20 mV at
-the top tap in a first layout. `python3 -m lyncor.analysis.balance
+the top tap in a first layout. `python3 -m lyncor.studies.balance
 build/signoff/flash_adc-short/netlists/adc_slice.spice` prints each pair's
 capacitance from the extracted netlist. For the layout in use it gives:
 
@@ -212,44 +218,47 @@ LVS and extraction in the same configuration.
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/flash_adc.toml` on the netlist
-that signoff extracts from the layout with parasitics = "rc", 40 samples with
-fixed seeds at each corner and common mode, in the run that brought the
-1.5 pF taps and the 30 pF reservoir into the offset bench (9.0 minutes and
-66.6 CPU-minutes on 8 cores). The run's report is
-build/signoff/flash_adc-short/report.json.
+These figures come from the clean-clone CI run of commit bb07af1 (`bash
+.ci/run` with an empty HOME, 2026-12-24, 8 cores), which ran `signoff run
+signoff/flash_adc.toml` on the netlist that signoff extracts from the layout
+with parasitics = "rc", 40 samples with fixed seeds at each corner and common
+mode. The slice has the tail of 0.5 µm by 0.45 µm.
 
 | Corner | vcm (V) | Mean (mV) | Sigma (mV) | Mean ± 3 sigma (mV) |
 |---|---|---|---|---|
-| tt | 0.775 | -0.51 | 2.35 | -7.6 to 6.5 |
-| tt | 1.65 | -8.04 | 2.99 | -17.0 to 0.9 |
-| tt | 2.525 | -13.27 | 5.47 | -29.7 to 3.1 |
-| ff_hot | 0.775 | -1.71 | 2.47 | -9.1 to 5.7 |
-| ff_hot | 1.65 | -9.18 | 3.47 | -19.6 to 1.2 |
-| ff_hot | 2.525 | -14.78 | 6.39 | -34.0 to 4.4 |
-| ss_cold | 0.775 | 0.64 | 2.32 | -6.3 to 7.6 |
-| ss_cold | 1.65 | -7.19 | 2.82 | -15.6 to 1.3 |
-| ss_cold | 2.525 | -12.15 | 5.33 | -28.1 to 3.8 |
+| tt | 0.775 | -0.02 | 2.31 | -7.0 to 6.9 |
+| tt | 1.65 | -6.48 | 2.45 | -13.8 to 0.9 |
+| tt | 2.525 | -10.58 | 2.98 | -19.5 to -1.6 |
+| ff_hot | 0.775 | -1.04 | 2.44 | -8.3 to 6.3 |
+| ff_hot | 1.65 | -7.35 | 2.61 | -15.2 to 0.5 |
+| ff_hot | 2.525 | -11.65 | 3.24 | -21.4 to -1.9 |
+| ss_cold | 0.775 | 0.95 | 2.31 | -6.0 to 7.9 |
+| ss_cold | 1.65 | -5.78 | 2.38 | -12.9 to 1.4 |
+| ss_cold | 2.525 | -9.68 | 2.98 | -18.6 to -0.7 |
+| ff_hot at 3.0 V (offset_sigma_hot_low, offset_3sigma_hot_low) | 2.525 | -11.68 | 4.29 | -24.5 to 1.2 |
 
-The worst case is ff_hot at the top tap, with a sigma of 6.39 mV against
-12 mV and -34.0 mV against -36 mV. The sigmas are the same as with the former
-1 pF tap and 1 pF VIN share (6.43 mV at the same point), but the means at
-1.65 V and 2.525 V moved by about -7 mV to -9 mV. The 30 ns time constant of
-the VIN side leaves more of the previous cycle's kick on VIN at the next edge
-than the 15 ns of before, and the kickback study shows a residue of the same
-size in the ADC. The plan's 10 mV budget for the systematic offset is
-exceeded by up to 4.8 mV, and the mean ± 3 sigma row now holds with 2.0 mV
-to spare.
+The worst case of the specification's corners is ff_hot at the top tap, with
+a sigma of 3.24 mV against 12 mV and -21.4 mV against -36 mV. With the 2 µm
+tail the same run gave 6.39 mV and -34.0 mV there (mean -14.78 mV). The worst
+crossing, ff at 125 °C and 3.0 V, leaves 7.7 mV of the sigma limit and
+11.5 mV of the mean ± 3 sigma limit free.
+
+The means at 1.65 V and 2.525 V come from the input networks of the bench.
+The 30 ns time constant of the VIN side leaves more of the previous cycle's
+kick on VIN at the next edge than the tap side keeps, and the kickback study
+(doc/analog_half.md) shows a residue of the same size in the ADC. The plan's
+10 mV budget for the systematic offset is exceeded by up to 1.7 mV at
+ff_hot.
 
 The hold bench gives no flip and no cycle with S and R high together at any
 corner, nor in any of the 40 samples at tt.
 
 | Corner | flips | both_high | droop_mv |
 |---|---|---|---|
-| tt | 0 | 0 | 34.6 |
-| ff_hot | 0 | 0 | 95.3 |
-| ss_cold | 0 | 0 | 3.4 |
-| tt, 40 samples | 0 in each | 0 in each | 41.0 at most |
+| tt | 0 | 0 | 30.9 |
+| ff_hot | 0 | 0 | 95.0 |
+| ss_cold | 0 | 0 | 3.6 |
+| tt, 40 samples | 0 in each | 0 in each | 38.6 at most |
 
 The droop is the recovery of the held-low node from its undershoot below
 ground, which is fastest at 125 °C.
@@ -267,22 +276,164 @@ difference other than the name, corners, reason and about. You can run the
 same comparison with `python3 -m lyncor.checks.own_copies
 signoff/flash_adc.toml`.
 
-In the run of `nice -n 5 signoff run signoff/flash_adc.toml` on commit d99297c
-with the copy added (2026-12-23, a copy of the project in /tmp/h10/main, 6.5
-minutes wall and 44.3 CPU-minutes on 8 cores), the fault was caught at tt.
+In the CI run of bb07af1 the fault was caught at tt, where signoff read
+mean + 3 sigma up to 52.6 mV at 1.65 V. The figures at each common mode come
+from a probe that applied the patch to a clone of bb07af1, rebuilt the
+layouts and ran `signoff sim signoff/flash_adc.toml offset --corner tt`
+(40 samples). The shift is taken against the clean run above.
 
 | vcm (V) | Mean shift (mV) | Mean ± 3 sigma with the fault (mV) |
 |---|---|---|
-| 0.775 | +26.9 | 18.0 to 34.9 |
-| 1.65 | +74.7 | 55.9 to 77.3 |
-| 2.525 | +78.2 | 45.9 to 83.9 |
+| 0.775 | +22.3 | 13.8 to 30.8 |
+| 1.65 | +50.0 | 34.5 to 52.6 |
+| 2.525 | +49.2 | 27.7 to 49.6 |
 
-The shifts of sample 1 alone were +25.8 mV, +73.2 mV and +77.0 mV, more than
-the +21 mV and +60 mV of the earlier probe that chose the corner, because the
-bench now carries the 1.5 pF taps and the 30 pF reservoir. The 120 runs of the
-fault took 8.3 CPU-minutes, summed over its run folders from the deck being
-written to the last log being written, and its patch and rebuild took another
-28 s.
+With the 2 µm tail the shifts were +26.9 mV, +74.7 mV and +78.2 mV (run of
+`nice -n 5 signoff run signoff/flash_adc.toml` on commit d99297c). The
+weaker tail lowers the input pair's overdrive, and a halved device then
+shifts the threshold by less, so the catch now rests on 1.65 V and 2.525 V
+with 16.6 mV and 13.6 mV beyond the limit. The bottom tap alone would no
+longer catch the fault.
+
+## Corner crossings
+
+The specification's corners pair ff with 125 °C and 3.6 V and ss with -40 °C
+and 3.0 V, while your die can see any process with any temperature from
+-40 °C to 125 °C and any supply from 3.0 V to 3.6 V. The offset and hold
+benches were therefore run once, outside CI, at every combination of ss and
+ff with -40 °C and 125 °C and 3.0 V and 3.6 V, and at tt (27 °C) with both
+supplies. Each crossing ran 8 samples (seeds 1 to 8) on the extracted slice
+and took the resistor and capacitor models of the corner of its process (bcs
+for ff, wcs for ss). The tables are printed by
+
+    python3 -m lyncor.studies.corner_crossings --jobs 8
+
+which runs `signoff sim signoff/flash_adc.toml offset hold --corner C --at
+temp=T --at vdd=V --samples 8` for each crossing. It reads every offset from
+the run logs, stops if the sigma of any common mode differs from signoff's
+own by more than 1 µV, and counts the runs that print no figure, the
+operating points that needed ngspice's transient fallback and any "timestep
+too small". Hold flips and both_high are the largest of the nominal run and
+the 8 samples. The CPU-minutes are those of each signoff sim, on 8 cores.
+
+The first run was made with the tail of 2 µm by 0.45 µm
+(lyncor/design/study/strong_tail.toml), on commit 0055502 with the study
+script added.
+
+| Process | Temperature (°C) | VDD (V) | Sigma at 0.775 / 1.65 / 2.525 V (mV) | Mean at 2.525 V (mV) | Worst end of mean ± 3 sigma (mV) | Hold flips | both_high | Runs without a figure | Transient fallbacks | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 3.0 | 2.68 / 3.36 / 7.01 | -11.28 | -32.3 | 0 | 0 | 0 of 33 | 0 | 4.0 |
+| tt | 27 | 3.6 | 2.70 / 3.03 / 4.78 | -12.28 | -26.6 | 0 | 0 | 0 of 33 | 0 | 4.0 |
+| ss | -40 | 3.0 | 2.60 / 3.10 / 5.74 | -10.55 | -27.8 | 0 | 0 | 0 of 33 | 0 | 4.4 |
+| ss | -40 | 3.6 | 2.61 / 2.85 / 4.03 | -11.45 | -23.5 | 0 | 0 | 0 of 33 | 0 | 4.5 |
+| ss | 125 | 3.0 | 2.73 / 3.62 / 8.05 | -10.89 | -35.0 | 0 | 0 | 0 of 33 | 0 | 4.5 |
+| ss | 125 | 3.6 | 2.73 / 3.18 / 5.67 | -11.74 | -28.8 | 0 | 0 | 0 of 33 | 0 | 4.1 |
+| ff | -40 | 3.0 | 2.68 / 3.21 / 6.02 | -12.01 | -30.1 | 0 | 0 | 0 of 33 | 0 | 4.1 |
+| ff | -40 | 3.6 | 2.70 / 2.91 / 4.13 | -13.01 | -25.4 | 0 | 0 | 0 of 33 | 0 | 4.2 |
+| ff | 125 | 3.0 | 2.78 / 3.94 / 8.70 | -12.30 | -38.4 | 0 | 0 | 0 of 33 | 0 | 4.3 |
+| ff | 125 | 3.6 | 2.77 / 3.41 / 5.98 | -13.33 | -31.3 | 0 | 0 | 0 of 33 | 0 | 4.2 |
+
+Every run of every crossing printed its figures, no operating point needed
+the transient fallback, and no run logged "timestep too small". This holds
+for ff, -40 °C and 3.6 V too, which lost 4 of 24 runs in an earlier probe
+without `rshunt = 1e12`. Gmin stepping started in 101 of the 330 runs and
+reached the operating point in each, once only in its second form (true gmin
+stepping). No bench was changed.
+
+The low supply is the hard case at the top tap. With VIN and VREF at 2.525 V
+and VDDD at 3.0 V the input pair's drains start only 0.475 V above its gates,
+so the pair leaves saturation early in the evaluation, and its gain before
+the latch regenerates is small. Heat lowers it further. The offset rows at the
+two hot, low-supply crossings, 40 samples at 2.525 V, gave
+
+| Crossing | Command | Sigma (mV) | Mean ± 3 sigma (mV) |
+|---|---|---|---|
+| ff, 125 °C, 3.0 V | `signoff sim signoff/flash_adc.toml offset --corner ff_hot --at vdd=3.0 --at vcm=2.525` | 8.89 | -41.69 to 11.64 |
+| ss, 125 °C, 3.0 V | `signoff sim signoff/flash_adc.toml offset --corner ss_cold --at temp=125 --at vdd=3.0 --at vcm=2.525` | 7.77 | -36.49 to 10.10 |
+
+Both miss the ±36 mV of offset_3sigma, so the comparator was changed.
+
+### Tail sizing
+
+The offset at ff, 125 °C, 3.0 V and 2.525 V was taken on the schematic, 40
+samples, for sizings that differ from strong_tail in one or two devices:
+
+    python3 -m lyncor.studies.offset_study --jobs 3 --corner ff_hot --vdd 3.0 --vcm 2.525 \
+        lyncor/design/adc_slice.toml lyncor/design/study/strong_tail.toml \
+        lyncor/design/study/tail_1u.toml lyncor/design/study/tail_long.toml \
+        lyncor/design/study/tail_1u_long.toml lyncor/design/study/cross_p_2u.toml \
+        lyncor/design/study/cross_p_long.toml lyncor/design/study/cross_n_4u.toml \
+        lyncor/design/study/cross_4u_2u.toml lyncor/design/study/tail_1u_cross_n_4u.toml
+
+| Sizing | Change against strong_tail | Mean (mV) | Sigma (mV) | Mean ± 3 sigma (mV) |
+|---|---|---|---|---|
+| adc_slice | tail 0.5/0.45 (in use) | -12.32 | 4.98 | -27.3 to 2.6 |
+| strong_tail | none (tail 2/0.45) | -13.68 | 9.10 | -41.0 to 13.6 |
+| tail_1u | tail 1/0.45 | -13.00 | 6.62 | -32.9 to 6.9 |
+| tail_long | tail 2/0.9 | -13.07 | 6.77 | -33.4 to 7.2 |
+| tail_1u_long | tail 1/0.9 | -12.31 | 4.96 | -27.2 to 2.6 |
+| cross_p_2u | cross-coupled PMOS 2/0.4 | -13.95 | 9.13 | -41.3 to 13.4 |
+| cross_p_long | cross-coupled PMOS 1/0.8 | -13.69 | 9.63 | -42.6 to 15.2 |
+| cross_n_4u | cross-coupled NMOS 4/0.9 | -13.65 | 7.77 | -37.0 to 9.7 |
+| cross_4u_2u | cross-coupled NMOS 4/0.9 and PMOS 2/0.4 | -13.87 | 7.87 | -37.5 to 9.7 |
+| tail_1u_cross_n_4u | tail 1/0.45 and cross-coupled NMOS 4/0.9 | -12.98 | 5.77 | -30.3 to 4.3 |
+
+A wider cross-coupled NMOS helps a little and a wider or longer PMOS not at
+all, but a weaker tail helps most. With less tail current the common source
+falls more slowly, so the input pair integrates longer at a lower overdrive,
+where its gm/ID is higher, before the latch takes over. The latch pairs'
+mismatch is divided by that larger gain. The sigma follows the tail's W/L
+(4.4, 2.2 and 1.1 for 2/0.45, 1/0.45 and 0.5/0.45), and 1/0.9 gives the same
+as 0.5/0.45. The tail of 0.5 µm by 0.45 µm was taken, because it also cuts
+the clock load of each slice by about 4 fF (doc/digital_half.md). The slice
+keeps its outline of 24.61 µm × 17.18 µm.
+
+A weaker tail makes the decision slower. The time from the rising CLK edge
+to the change of T, with a 2 mV step and both inputs held by ideal sources
+(no kickback networks), is printed by `python3 -m lyncor.studies.decision_time
+--corner ss_cold lyncor/design/adc_slice.toml
+lyncor/design/study/strong_tail.toml` and by the same command with `--corner
+ff_hot --vdd 3.0`. tests/test_decision_time.py compares its measurement with
+the crossing read off the waveform.
+
+| Sizing | Process, temperature, supply | 0.775 V (ns) | 1.65 V (ns) | 2.525 V (ns) |
+|---|---|---|---|---|
+| adc_slice | ss, -40 °C, 3.0 V | 12.74 | 1.81 | 2.06 |
+| strong_tail | ss, -40 °C, 3.0 V | 8.88 | 1.26 | 1.34 |
+| adc_slice | ff, 125 °C, 3.0 V | 5.70 | 2.37 | 2.68 |
+| strong_tail | ff, 125 °C, 3.0 V | 3.33 | 1.70 | 1.82 |
+
+The times are for T rising, and T falling differs by 0.15 ns at most. The
+bottom tap at ss_cold is the slowest case, 3.9 ns slower than with the 2 µm
+tail and well inside the evaluation phase of 50 ns. The offset bench reads T
+25 ns after its second edge, so every offset run also shows that its sample
+decides in time.
+
+### Crossings with the 0.5 µm tail
+
+The same study with the tail in use, on commit bb07af1:
+
+| Process | Temperature (°C) | VDD (V) | Sigma at 0.775 / 1.65 / 2.525 V (mV) | Mean at 2.525 V (mV) | Worst end of mean ± 3 sigma (mV) | Hold flips | both_high | Runs without a figure | Transient fallbacks | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 3.0 | 2.65 / 2.75 / 3.95 | -9.62 | -21.5 | 0 | 0 | 0 of 33 | 0 | 3.9 |
+| tt | 27 | 3.6 | 2.66 / 2.70 / 3.11 | -10.18 | -19.5 | 0 | 0 | 0 of 33 | 0 | 4.3 |
+| ss | -40 | 3.0 | 2.63 / 2.66 / 3.44 | -8.96 | -19.3 | 0 | 0 | 0 of 33 | 0 | 4.3 |
+| ss | -40 | 3.6 | 2.60 / 2.62 / 2.89 | -9.50 | -18.2 | 0 | 0 | 0 of 33 | 0 | 4.0 |
+| ss | 125 | 3.0 | 2.69 / 2.83 / 4.22 | -8.94 | -21.6 | 0 | 0 | 0 of 33 | 0 | 4.1 |
+| ss | 125 | 3.6 | 2.69 / 2.73 / 3.27 | -9.52 | -19.3 | 0 | 0 | 0 of 33 | 0 | 4.3 |
+| ff | -40 | 3.0 | 2.66 / 2.76 / 3.80 | -10.38 | -21.8 | 0 | 0 | 0 of 33 | 0 | 4.3 |
+| ff | -40 | 3.6 | 2.66 / 2.70 / 2.99 | -11.04 | -20.0 | 0 | 0 | 0 of 33 | 0 | 4.3 |
+| ff | 125 | 3.0 | 2.73 / 2.97 / 4.77 | -10.30 | -24.6 | 0 | 0 | 0 of 33 | 0 | 4.2 |
+| ff | 125 | 3.6 | 2.78 / 2.84 / 3.54 | -10.96 | -21.6 | 0 | 0 | 0 of 33 | 0 | 4.2 |
+
+Every crossing again printed all of its figures without the transient
+fallback or a "timestep too small", and gmin stepping, which started in 84 of
+the 330 runs, completed in each. The sigma at the top tap at ff, 125 °C
+and 3.0 V fell from 8.70 mV to 4.77 mV, and it is still the worst hot,
+low-supply crossing. The own rows offset_sigma_hot_low and
+offset_3sigma_hot_low hold it in CI, with the limits, samples and statistic
+of offset_sigma and offset_3sigma, at ff_hot with vcm = 2.525 V and
+VDD = 3.0 V. Their figures are given under Results after extraction.
 
 ## Solver options
 
@@ -295,7 +446,8 @@ pA at most.
 The two runs below compare the slice rows without and with these options.
 Both ran on 2026-12-23 on commit d99297c with the copy row offset_3sigma_tt
 added to signoff/flash_adc.toml, each in its own copy of the project, one
-after the other on the 8-core machine.
+after the other on the 8-core machine. The slice then had the tail of 2 µm,
+so the figures differ from those above.
 
 | Run | Copy | [spice] options | Command | Start (UTC) |
 |---|---|---|---|---|

@@ -141,7 +141,7 @@ is 1.43 µm wide.
 | Stage | Columns | NMOS W/L (µm) | PMOS W/L (µm) | Drives |
 |---|---|---|---|---|
 | 1 | 4 | 4 / 0.45 | 8 / 0.45 | stage 2, a fan-out of 4 |
-| 2 | 16 | 16 / 0.45 | 32 / 0.45 | the slice column, 303 fF, a fan-out of 2.4 |
+| 2 | 16 | 16 / 0.45 | 32 / 0.45 | the slice column, 258 fF, a fan-out of 2.1 |
 
 The buffer takes 20 columns, about 29 µm. The fan-outs count 7.85 fF for the
 gate of one column (2.69 fF NMOS and 5.17 fF PMOS), from the same
@@ -154,10 +154,13 @@ The load is the CLK input of fifteen extracted slices plus the clock wiring of
 the top. Every figure in this part is printed by
 
     signoff extract signoff/flash_adc.toml adc_slice
-    python3 -m lyncor.analysis.clock_load --corner tt --corner ff_hot --corner ss_cold
+    python3 -m lyncor.studies.clock_load --corner tt --corner ff_hot --corner ss_cold
 
 The first command writes build/extracted/adc_slice.spice, which the script
-reads. The script takes about 27 s for the three corners.
+reads. The script takes about 33 s of CPU time for the three corners. The
+figures are for the comparator tail of 0.5 µm by 0.45 µm. With the earlier
+tail of 2 µm the largest slice load was 14.65 fF (ff_hot) and the column
+303 fF.
 
 The slice's CLK input is measured in two ways. The first sums the extracted
 capacitance from every piece of the CLK net (CLK and CLK__*) to other nets.
@@ -167,9 +170,9 @@ with tox and lov from the kit's sg13g2_moshv_mod.lib.
 
 | Part | Capacitance (fF) |
 |---|---|
-| Extracted capacitance of the CLK net | 5.43 |
-| Gates at full inversion | 9.38 |
-| Sum | 14.80 |
+| Extracted capacitance of the CLK net | 5.50 |
+| Gates at full inversion | 5.49 |
+| Sum | 10.99 |
 
 The second method drives CLK of the extracted slice from an ideal source with
 0.25 ns ramps, with VIN at 1.66 V and VREF at 1.65 V. The source current is
@@ -181,14 +184,17 @@ in which the current still flowing at the end of a window would add more than
 
 | Corner | Rising edge (fF) | Falling edge (fF) |
 |---|---|---|
-| tt | 14.18 | 14.14 |
-| ff_hot | 14.63 | 14.65 |
-| ss_cold | 13.72 | 13.73 |
+| tt | 11.39 | 11.38 |
+| ff_hot | 11.65 | 11.66 |
+| ss_cold | 11.14 | 11.14 |
 
-The sum reads 4 % above the simulation at tt, because the channel is not
-inverted over the whole swing. The input difference does not matter. A probe
-that ran the same deck (clock_load.charge_deck) at tt with VIN at 1.64 V,
-1.65 V and 1.66 V gave the same figures within 0.01 fF.
+The sum reads 3.5 % below the simulation at tt. With the 2 µm tail it read
+4 % above, because the tail's channel is not inverted over the whole swing,
+and the narrower tail leaves little of that excess. What makes up the
+remaining difference has not been broken down. The input difference does not
+matter. A probe that ran the same deck (clock_load.charge_deck) on the
+extracted slice at tt with VIN at 1.64 V, 1.65 V and 1.66 V gave the same
+figures within 0.01 fF.
 
 ### Wiring of the top
 
@@ -228,11 +234,12 @@ neighbours at 1 µm it gave 31.96 fF (118 aF/µm), against 172.5 aF/µm from
 the estimate, so the spine is counted about 1 fF per slice high.
 
 The clock bench loads each tap with the largest simulated slice load
-(14.65 fF, ff_hot) plus the wcs wiring (5.56 fF), 20.2 fF a tap and 303 fF
+(11.66 fF, ff_hot) plus the wcs wiring (5.56 fF), 17.2 fF a tap and 258 fF
 for the column, behind 1.85 Ω per section. The plan's 0.4 pF was a rougher
 estimate. The same load is used at every corner. With its own slice load
-(13.73 fF) the ss_cold edge reads 0.241 ns instead of 0.249 ns, in a probe
-that ran the ss_cold deck of the bench with cslice = 13.73f.
+(11.14 fF) the ss_cold edge on the schematic reads 0.218 ns instead of
+0.223 ns, in a probe run as
+`signoff sim signoff/flash_adc.toml clock --schematic --corner ss_cold --at cslice=11.14f`.
 
 ### Clock bench
 
@@ -277,7 +284,9 @@ build/dev/clock.toml is a development configuration (dev_clock) that
 includes the locked limits, lists only clock_buffer and adds the clock bench
 and the row clock_edge.
 Every sizing keeps one NMOS finger of 1.0 µm and one PMOS finger of 2.0 µm per
-column.
+column. The trials ran with the load of the earlier 2 µm tail (cslice =
+14.65f, 303 fF for the column), and the sizes were kept when the tail was
+narrowed.
 
 | Columns per stage | Columns in all | rise_ns | fall_ns | edge_ns | delay_ns |
 |---|---|---|---|---|---|
@@ -302,46 +311,59 @@ the edge almost alone, and 16 columns are the fewest that keep it within
 0.25 ns behind a first stage of four. Four stages need about the same last
 stage (15 or 16 columns), so the two stages in front of it only add columns
 and delay. Two stages of 4 and 16 columns are therefore used, the fewest
-columns of any trial within 0.25 ns. The second stage's fan-out of 2.4 is set
-by the edge, not by the delay.
+columns of any trial within 0.25 ns. The second stage's fan-out, 2.4 in the
+trials, is set by the edge, not by the delay.
 
 ### Results on the schematic
 
-These figures come from `signoff sim build/dev/clock.toml clock --schematic
---corner NAME` with the sizes in use, run on 2026-12-23. The CPU time is that
-of the whole command, measured with /usr/bin/time.
+These figures come from
 
-| Corner | rise_ns | fall_ns | edge_ns | delay_ns | CPU time (s) |
-|---|---|---|---|---|---|
-| tt | 0.227 | 0.196 | 0.227 | 0.360 | 7.0 |
-| ff_hot | 0.231 | 0.212 | 0.231 | 0.369 | 6.7 |
-| ss_cold | 0.249 | 0.199 | 0.249 | 0.384 | 6.7 |
+    signoff sim signoff/flash_adc.toml clock --schematic -j 3
 
-The ff_hot edge is slower than the tt edge, because the loss of mobility at
-125 °C outweighs the fast process and the 3.6 V supply. The layout will add
-wiring on SLICE_CLK and on the node between the stages. The 0.05 ns between
-the 0.25 ns of the schematic and the row's 0.3 ns is the margin for it, which
-the first extracted run must confirm.
-
-### Results after extraction
-
-These figures come from the clean-clone CI run of commit ae26a76
-(`bash .ci/run`, 2026-12-23), on the netlists that signoff extracted from the
-layouts with parasitics = "rc".
+with the sizes in use and cslice = 11.66f. The command took 19 s of CPU time
+for the three corners, measured with /usr/bin/time.
 
 | Corner | rise_ns | fall_ns | edge_ns | delay_ns |
 |---|---|---|---|---|
-| tt | 0.238 | 0.210 | 0.238 | 0.376 |
-| ff_hot | 0.241 | 0.224 | 0.241 | 0.382 |
-| ss_cold | 0.261 | 0.214 | 0.261 | 0.404 |
+| tt | 0.205 | 0.182 | 0.205 | 0.347 |
+| ff_hot | 0.211 | 0.197 | 0.211 | 0.357 |
+| ss_cold | 0.223 | 0.183 | 0.223 | 0.369 |
+
+The ff_hot edge is slower than the tt edge, because the loss of mobility at
+125 °C outweighs the fast process and the 3.6 V supply. With the 2 µm tail's
+load the schematic gave edge_ns of 0.227, 0.231 and 0.249 ns at tt, ff_hot and
+ss_cold, in the runs of build/dev/clock.toml on 2026-12-23. The layout adds
+wiring on SLICE_CLK and on the node between the stages, which the extracted
+figures below include.
+
+### Results after extraction
+
+These figures come from
+
+    signoff sim signoff/flash_adc.toml clock -j 3
+
+on the netlist that signoff extracted from the clock_buffer layout with
+parasitics = "rc", and cslice = 11.66f. The command took 25 s of CPU time for
+the three corners, measured with /usr/bin/time.
+
+| Corner | rise_ns | fall_ns | edge_ns | delay_ns |
+|---|---|---|---|---|
+| tt | 0.216 | 0.194 | 0.216 | 0.363 |
+| ff_hot | 0.221 | 0.208 | 0.221 | 0.370 |
+| ss_cold | 0.235 | 0.198 | 0.235 | 0.389 |
 
 The layout's wiring adds about 0.01 ns to each edge, so the row clock_edge
-passes at every corner with 0.039 ns to spare at ss_cold.
+passes at every corner with 0.065 ns to spare at ss_cold. The clean-clone CI
+run of commit ae26a76 (`bash .ci/run`, 2026-12-23) predates the tail change
+and ran with cslice = 14.65f. It gave edge_ns of 0.238, 0.241 and 0.261 ns and
+delay_ns of 0.376, 0.382 and 0.404 ns at tt, ff_hot and ss_cold.
 
 ## Results of the logic after extraction
 
-The same CI run gave the following for the gate cells and the back end. The
-gate cells, gate_row, backend and clock_buffer passed drc, lvs and pex.
+The clean-clone CI run of commit ae26a76 gave the following for the gate
+cells and the back end. The gate cells, gate_row, backend and clock_buffer
+passed drc, lvs and pex. The run predates the tail change, which touches none
+of these cells or their benches.
 
 | Corner | gate_errors | backend_errors | t_backend_ns | t_backend_min_ns |
 |---|---|---|---|---|
@@ -351,6 +373,7 @@ gate cells, gate_row, backend and clock_buffer passed drc, lvs and pex.
 
 The back end settles within 2 ns at ss_cold, well inside the 8 ns that the
 t_valid budget gives to the latch and the logic. Together with the clock
-buffer's 0.38 ns at ff_hot, D can change no sooner than about 1.35 ns after a
-rising clock edge there, before any slice delay is counted. The back-end bench
-takes about 4.4 CPU-minutes a corner, 13.3 in all.
+buffer's 0.37 ns at ff_hot (delay_ns of the extracted clock bench above), D
+can change no sooner than about 1.34 ns after a rising clock edge there,
+before any slice delay is counted. The back-end bench takes about
+4.4 CPU-minutes a corner, 13.3 in all.
