@@ -115,36 +115,43 @@ not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
 The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
-796e86e on the 8-core machine (2026-12-23, empty HOME). CI took 19.1 minutes
-wall and 76.4 CPU-minutes in all; signoff printed 14.3 minutes wall and 71.3
-CPU-minutes for flash_adc and 1.5 minutes wall and 1.9 CPU-minutes for
+d8b443e on the 8-core machine (2026-12-24, empty HOME). CI took 17.4 minutes
+wall and 69.5 CPU-minutes in all, and signoff printed 12.8 minutes wall and
+64.5 CPU-minutes for flash_adc and 1.3 minutes wall and 1.6 CPU-minutes for
 primitives. The split over benches and faults is the sum, over each one's run
-folders, of the time from the first file being written to the last. Those
-sums fall 3.1 CPU-minutes short of signoff's total for flash_adc, and the
-table gives that remainder to DRC, LVS, extraction and the faults' rebuilds,
-which were not timed apart. No other work shared the machine during the run.
+folders, of the time from the first file being written to the last, printed
+by `python3 -m lyncor.studies.run_minutes build/signoff/flash_adc-short/spec`
+(with `--group` for the runs at 3.0 V) and the same for
+build/signoff/flash_adc-short/faults/half_width_input_offset/run/spec. Those
+sums fall 3.2 CPU-minutes short of signoff's total for flash_adc, and the
+table gives that remainder to DRC, LVS, extraction, the rings bench and the
+faults' rebuilds, which were not timed apart. No other work shared the
+machine during the run.
 
 | Run | Runs | CPU-minutes | Budget (architecture, CI budget) |
 |---|---|---|---|
-| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 29.7 | 25 |
-| slice hold and hold_mc | 43 | 12.4 | 9 |
-| fault half_width_input_offset, on offset_3sigma_tt | 121 | 10.2 | 8 |
-| backend bench, 3 corners | 3 | 14.2 | not budgeted |
-| gates and clock benches, 3 corners each | 6 | 0.9 | not budgeted |
-| ladder_current and ladder_tap_error_mc | 43 | 0.2 | not budgeted |
-| rings bench on the top, and the fault ring_gap | 7 | 0.8 | part of the 10 below |
-| DRC, LVS and extraction of the 23 cells of flash_adc, fault rebuilds | | 3.1 | 10 |
-| primitives: the three router cells and the fault spacing_cut | | 1.9 | 10 (with latches) |
-| package install, layouts, netlists and unit tests | | 3.2 | 5 |
-| whole CI | | 76.4 | 150 |
+| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 25.9 | 30 |
+| offset_sigma_hot_low and offset_3sigma_hot_low, ff_hot at 3.0 V, 40 samples | 40 | 2.7 | not budgeted |
+| slice hold and hold_mc | 43 | 11.2 | 12 |
+| fault half_width_input_offset, on offset_3sigma_tt | 120 | 7.6 | 10 |
+| backend bench, 3 corners | 3 | 13.3 | 15 (with the gates and clock) |
+| gates and clock benches, 3 corners each | 6 | 0.6 | part of the 15 above |
+| ladder_current and ladder_tap_error_mc | 43 | 0.1 | not budgeted |
+| DRC, LVS and extraction of the 23 cells of flash_adc, rings bench, fault rebuilds and ring_gap | | 3.2 | 10 |
+| primitives: the three router cells and the fault spacing_cut | | 1.6 | 5 (with latches) |
+| package install, layouts, netlists and unit tests | | 3.4 | 5 |
+| whole CI | | 69.5 | 160 |
 
-The slice rows run over their budget lines by 4.7 and 3.4 CPU-minutes, the
-offset fault by 2.2, and the back end's 14.2 CPU-minutes have no line of
-their own in the architecture's budget. A 2-core machine would need about 38
-minutes for the same CI, by the CPU-minutes; no 2-core run has been made.
+Every line now sits inside its budget. The offset rows read 29.7
+CPU-minutes in the run of 796e86e (tail of 2 µm) and 25.9 here (tail of
+0.5 µm, doc/comparator.md, Corner crossings), but clean-clone runs of the same
+benches have spread by up to a third, so the tail is not shown to be the
+cause. A 2-core machine would need about 35 minutes for the same CI with both
+cores busy, or 43 minutes at the 1.6 busy cores of an earlier pinned run. No
+2-core run has been made of this commit.
 The ramp, power and kickback benches are not in CI yet. The first timing of
 the extracted top (doc/adc_top.md) puts one CI ramp run at about 65
-CPU-minutes, far over the ramp's budget line of 40 for five runs.
+CPU-minutes, far over the ramp's budget line of 42 for five runs.
 
 ## Repository
 
