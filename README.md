@@ -142,7 +142,7 @@ machine during the run.
 | package install, layouts, netlists and unit tests | | 3.4 | 5 |
 | whole CI | | 69.5 | 160 |
 
-Every line now sits inside its budget. The offset rows read 29.7
+Every budgeted line now sits inside its budget. The offset rows read 29.7
 CPU-minutes in the run of 796e86e (tail of 2 µm) and 25.9 here (tail of
 0.5 µm, doc/comparator.md, Corner crossings), but clean-clone runs of the same
 benches have spread by up to a third, so the tail is not shown to be the
