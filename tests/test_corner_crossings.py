@@ -136,3 +136,23 @@ def test_crossings_cover_the_ranges():
                 assert (process, temp, vdd) in names
     assert ("tt", 27, 3.0) in names and ("tt", 27, 3.6) in names
     assert len({crossing(temp, vdd, process).name for process, temp, vdd, corner in study.CROSSINGS}) == 10
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0009, False), (0.0011, True)])
+def test_sigma_agreement_just_inside_and_past(tmp_path, offset, fails):
+    item = crossing()
+    write_runs(tmp_path)
+    study.read_runs(item, tmp_path)
+    write_values(tmp_path)
+    path = tmp_path / "values.csv"
+    lines = path.read_text().splitlines()
+    row = lines[1].rsplit(",", 3)
+    row[1] = str(float(row[1]) + offset)
+    lines[1] = ",".join(row)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"values.csv sigma moved by {offset} mV: {lines[1]}")
+    if fails:
+        with pytest.raises(study.StudyError, match="values.csv"):
+            study.read_values(item, tmp_path)
+    else:
+        study.read_values(item, tmp_path)
