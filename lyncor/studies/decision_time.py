@@ -6,19 +6,21 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lyncor.studies.offset_study import MODELS, corners, printed, run_deck
+from lyncor.studies.offset_study import MODELS, corner_at, printed, run_deck
 from lyncor.netlist import write
 
+# The input steps from -dv to +dv between the two evaluations, so T must
+# change at the second rising edge.
 DECK = """* decision time of adc_slice
 .lib {models}/cornerMOShv.lib mos_{process}
 .temp {temp}
-.param vdd={vdd} vcm={vcm} dv={dv}
+.param vdd={vdd}
 .options reltol=3e-5 klu rshunt=1e12
 {netlist}
 VDD vddd 0 {{vdd}}
 VCLK clk 0 PULSE(0 {{vdd}} 5n 0.3n 0.3n 49.7n 100n)
-VIN vin 0 {{vcm + dv / 2}}
-VREF vref 0 {{vcm - dv / 2}}
+VIN vin 0 PWL(0 {before} 60n {before} 61n {after})
+VREF vref 0 {vcm}
 XDUT vin vref clk t vddd 0 adc_slice
 .control
 tran 0.02n 160n
@@ -31,14 +33,9 @@ echo decision_ns = $&decision_ns
 
 
 def deck(netlist, corner, vcm, dv):
-    """A deck whose second evaluation flips T from the first, so the edge to T is timed."""
-    # The first cycle decides the opposite sign, so T must change at the second edge.
-    text = DECK.format(models=MODELS, process=corner["process"], temp=corner["temp"], vdd=corner["vdd"],
-                       vcm=vcm, dv=0, netlist=netlist, half=corner["vdd"] / 2,
-                       edge="rise" if dv > 0 else "fall")
-    source = f"VIN vin 0 PWL(0 {vcm - dv / 2} 60n {vcm - dv / 2} 61n {vcm + dv / 2})"
-    return text.replace("VIN vin 0 {vcm + dv / 2}", source).replace(
-        "VREF vref 0 {vcm - dv / 2}", f"VREF vref 0 {vcm}")
+    return DECK.format(models=MODELS, process=corner["process"], temp=corner["temp"], vdd=corner["vdd"],
+                       netlist=netlist, before=vcm - dv / 2, after=vcm + dv / 2, vcm=vcm,
+                       half=corner["vdd"] / 2, edge="rise" if dv > 0 else "fall")
 
 
 def main(argv=None):
@@ -51,8 +48,7 @@ def main(argv=None):
     parser.add_argument("--dv", type=float, default=2e-3, help="input step in V, both signs are run")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
-    corner = dict(corners()[args.corner])
-    corner.update({key: value for key in ("temp", "vdd") if (value := getattr(args, key)) is not None})
+    corner = corner_at(args.corner, args.temp, args.vdd)
     levels = [float(value) for value in args.vcm.split(",")]
 
     print(f"rising CLK to T at {corner['process']}, {corner['temp']:g} °C, {corner['vdd']:g} V, "

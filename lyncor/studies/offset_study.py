@@ -22,6 +22,13 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
+def corner_at(name, temp=None, vdd=None):
+    """A corner of the specification, with its temperature or supply replaced where given."""
+    corner = dict(corners()[name])
+    corner.update({key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None})
+    return corner
+
+
 def deck(netlist, corner, vcm, seed):
     title, body = (ROOT / "benches" / "offset.sp").read_text().split("\n", 1)
     head, end = body.rsplit(".end", 1)
@@ -72,8 +79,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
     args = parser.parse_args(argv)
-    corner = dict(corners()[args.corner])
-    corner.update({key: value for key in ("temp", "vdd") if (value := getattr(args, key)) is not None})
+    corner = corner_at(args.corner, args.temp, args.vdd)
     levels = [float(value) for value in args.vcm.split(",")]
 
     where = args.corner
