@@ -3,6 +3,7 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
 MC ?= short
+VIEW ?= c
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
@@ -14,7 +15,7 @@ RINGS := ring_pplus ring_nwell ring_double
 ROUTERS := router_4 router_16 router_64
 GATES := gate_inv gate_nand2 gate_nor2 gate_nor4 gate_xor2 gate_maj3 gate_outbuf
 CELLS := adc_slice adc_slice_boxed ladder $(TAP_CAPS) vin_reservoir $(RINGS) substrate_test substrate_test_c \
-  $(GATES) gate_row backend clock_buffer flash_adc $(ROUTERS)
+  $(GATES) gate_row backend clock_buffer flash_adc flash_adc_rc $(ROUTERS)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := flash_adc primitives
@@ -116,11 +117,20 @@ $(BUILD)/gds/flash_adc.gds: $(LAYOUT_SOURCES) lyncor/design/rings.toml $(TOP_PAR
 $(BUILD)/netlist/flash_adc.spice: $(NETLIST_SOURCES)
 	$(PYTHON) -m lyncor.netlist.write flash_adc -o $@
 
+# the same layout and schematic under another name, extracted with "rc"
+$(BUILD)/gds/flash_adc_rc.gds: $(LAYOUT_SOURCES) lyncor/design/rings.toml $(TOP_PARTS:%=$(BUILD)/gds/%.gds)
+	$(call klayout,lyncor/layout/flash_adc.py,-rd cell=flash_adc_rc)
+
+$(BUILD)/netlist/flash_adc_rc.spice: $(NETLIST_SOURCES)
+	$(PYTHON) -m lyncor.netlist.write flash_adc --name flash_adc_rc -o $@
+
 # sign-off, one configuration after the other
-# Only flash_adc has the Monte Carlo switch mc in its [vars].
+# Only flash_adc has the Monte Carlo switch mc and the top's view in its
+# [vars]: make MC=full VIEW=rc gives a release's runs.
 signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \
 	  defines=""; grep -q '^mc = ' signoff/$$config.toml && defines="-D mc=$(MC)"; \
+	  grep -q '^view = ' signoff/$$config.toml && defines="$$defines -D view=$(VIEW)"; \
 	  echo "signoff run signoff/$$config.toml $$defines"; \
 	  /usr/bin/time -f "%e %U %S" -o $(BUILD)/$$config.time \
 	    signoff run signoff/$$config.toml $$defines || status=1; \

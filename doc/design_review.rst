@@ -2,7 +2,8 @@ Design review table
 ===================
 
 The review of the plan found eight serious cases (R1 to R8) and eleven minor
-ones, and the review of the revised plan four more (R9 to R12). Each row below names the failing case, its severity, the fix or the
+ones, the review of the revised plan four more (R9 to R12), and the review
+of the top's views and CI budget five more (R13 to R17). Each row below names the failing case, its severity, the fix or the
 reason for none, and the test or sign-off run that covers it. A row whose test
 belongs to a block that is not built yet says so. Every open row has a line in
 signoff/pending.
@@ -54,8 +55,8 @@ Serious findings
        at the three corners, so the CI ramp of 122 conversions would take
        about 65 CPU-minutes a run, over its budget (doc/adc_top.md, First
        timing).
-     - .ci/run output, and the ramp_short run of doc/adc_top.md. The CI form
-       of the ramp is pending with the ramp bench.
+     - .ci/run output, and the first timing in doc/adc_top.md. The CI form
+       of the ramp, on the "c" view, is pending with the ramp bench.
    * - R4
      - PTAT span and range with a gain of 27.
      - serious
@@ -114,7 +115,8 @@ Serious findings
        cannot be common mode.
      - serious
      - vin_error is taken with VIN parked within 2 mV of taps 1, 8 and 15.
-     - Own row vin_error, pending until the kickback bench exists.
+     - Own row vin_error on flash_adc_rc, from the decision bench
+       (doc/adc_top.md); tests/test_decision.py.
    * - R11
      - The CI budget did not close, and the offset bench failed to converge at
        ff and -40 °C.
@@ -132,6 +134,42 @@ Serious findings
        router wires (PLUS through TopVia1 on TopMetal1), and LVS of
        flash_adc, whose VIN bus reaches the reservoir's top plate through
        one stack from Metal2 to TopMetal1 (doc/adc_top.md).
+   * - R13
+     - The CI budget did not close with the ADC benches at 8 samples a code,
+       and a 2-core run could pass the two-hour cut-off.
+     - serious
+     - CI is budgeted at 160 CPU-minutes as its own clean-clone run measures
+       them; the CI histogram uses 4 samples a code.
+     - The CPU-minute table of README.md. The ramp is pending.
+   * - R14
+     - The locked kickback row would get no value on the rc cell.
+     - serious
+     - settle_lsb stays on flash_adc; vin_error and code_errors are own rows
+       of flash_adc_rc, from the decision bench.
+     - signoff/flash_adc.toml; the kickback bench is pending.
+   * - R15
+     - The release ramp could pass its time limit.
+     - serious
+     - The ramp bench sets minutes = 240; the release runs are recounted.
+     - Pending with the ramp bench and the release runs.
+   * - R16
+     - One "timestep too small" fails CI, and trtol = 1 is not shown to
+       prevent it.
+     - serious
+     - Stops are counted over the first full runs of every bench. The
+       decision bench stopped once, on the first drawing at ss_cold, and
+       not on the mended layout (doc/adc_top.md, decision bench).
+     - The ramp issue counts the ramp's stops.
+   * - R17
+     - Nothing held the reservoir's return to its rule, and "c" is blind to
+       the wiring's resistance.
+     - serious
+     - The return is mended (Metal5 straps and cut rows, 12.35 Ω to
+       0.135 Ω); the return_path bench holds it to 1 Ω and prints the VIN
+       path; the decision bench converts levels 25 mV on each side of
+       transitions 1, 8 and 15.
+     - Own rows return_ohm and code_errors on flash_adc_rc;
+       tests/test_return_path.py and tests/test_decision.py.
 
 Minor findings
 --------------

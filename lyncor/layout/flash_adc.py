@@ -29,6 +29,9 @@ LADDER_PIN_X = 2.5
 CAP_TAP_Y = {"tap_cap": 16.34, "tap_cap_1": 16.69, "tap_cap_2": 16.34}
 CAP_TAP_LEFT = 1.03
 CAP_VSSA = (0.62, 0.62, 1.12)
+# the VSSA rail of the smallest capacitor cell, tap_cap, ends here
+CAP_RAIL_RIGHT = 32.66
+CUT_PITCH = 0.41
 CLOCK_CLK = (2.86, 2.8)
 CLOCK_SLICE_CLK_Y = 2.8
 CLOCK_VSSD = (0.0, 0.5)
@@ -57,6 +60,10 @@ BUS_WIDTH = 4.0
 BRANCH_WIDTH = 0.6
 BRANCH_DROP = 1.5
 MARKER_MARGIN = 0.62
+RETURN_RIGHT = 116.0
+RETURN_STRAP = 12.0
+RETURN_OVERLAP = 60.0
+RESERVOIR_TOP = 286.4
 
 
 def slice_y(k):
@@ -105,9 +112,10 @@ def analog_half(layout, top, cells):
 
     # tie the ladder's substrate strip and the reservoir's bottom plate to the ring
     box(top, METAL1, LADDER_X - 1.6, ANALOG_HOLE.bottom - 0.25, LADDER_X - 1.0, -14.0)
-    box(top, METAL5, ANALOG_HOLE.left - 0.25, 0.0, RESERVOIR_X, 286.4)
+    box(top, METAL5, ANALOG_HOLE.left - 0.25, 0.0, RESERVOIR_X, RESERVOIR_TOP)
     for y in (20.0, 140.0, 260.0):
         router.stack(top, ANALOG_HOLE.left - 0.25, y, METAL1, METAL5)
+    reservoir_return(top)
 
     # reference and input pins, carried out over the rings
     outside = ANALOG_HOLE.top + 12.0
@@ -124,6 +132,28 @@ def analog_half(layout, top, cells):
     # double ring
     sizes = load_sizes(DESIGN / "rings.toml")
     return double_ring(top, ANALOG_HOLE, sizes, "VSSA", "VDDA"), sizes
+
+
+def reservoir_return(top):
+    """Join the reservoir's bottom plate to every tap capacitor's VSSA rail.
+
+    The comparators' kick leaves VIN through the reservoir and each tap
+    through its capacitor at the same edge, so the plates' return must share
+    the capacitors' ground: any resistance of its own moves VIN against
+    every tap by the kick current times that resistance. A Metal5 strap
+    runs from the plate over the ladder to each capacitor, and a row of cuts
+    on every level from Metal1 to Metal5 runs along the capacitor's VSSA rail
+    beneath it. The straps stay below the 30 um of Metal5 that the kit
+    allows without a slit (Slt.c.M5).
+    """
+    span = CAP_RAIL_RIGHT - CAP_VSSA[0] - 2 * (router.CUT_ENCLOSURE + 0.05)
+    columns = int((span + CUT_PITCH - 0.19) / CUT_PITCH)
+    for k in range(1, TAPS + 1):
+        kind = f"tap_cap_{k}" if k <= 2 else "tap_cap"
+        rail_y = k * TAP_PITCH - CAP_TAP_Y[kind] + (CAP_VSSA[1] + CAP_VSSA[2]) / 2
+        centre = CAP_X + (CAP_VSSA[0] + CAP_RAIL_RIGHT) / 2
+        router.stack(top, centre, rail_y, METAL1, METAL5, columns=columns)
+        box(top, METAL5, RESERVOIR_X + RETURN_OVERLAP, rail_y - 1.0, RETURN_RIGHT, rail_y - 1.0 + RETURN_STRAP)
 
 
 def digital_half(layout, top, cells, hole):
@@ -275,13 +305,15 @@ def build(layout, top):
 
 
 def main():
-    output = globals().get("output") or "build/gds/flash_adc.gds"
-    layout, top = new_cell("flash_adc")
+    # flash_adc_rc is the same layout under another name, extracted with "rc"
+    name = globals().get("cell") or "flash_adc"
+    output = globals().get("output") or f"build/gds/{name}.gds"
+    layout, top = new_cell(name)
     analog_rings, digital_ring = build(layout, top)
     for ring in analog_rings + [digital_ring]:
-        print(f"flash_adc: {ring.kind} ring on {ring.net}, hole {ring.hole.width():.2f} x {ring.hole.height():.2f} um")
+        print(f"{name}: {ring.kind} ring on {ring.net}, hole {ring.hole.width():.2f} x {ring.hole.height():.2f} um")
     extent = write_flat(layout, top, output)
-    print(f"flash_adc: area {extent.width() * extent.height():.0f} um2")
+    print(f"{name}: area {extent.width() * extent.height():.0f} um2")
 
 
 if __name__ == "__main__":

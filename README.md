@@ -22,7 +22,10 @@ doc/digital_half.md gives their layout, sizing and figures.
 flash_adc is the whole converter, drawn from those cells and wired by the
 project's grid router (lyncor/layout/router.py), with the analog half in a
 double guard ring and the digital half in its own ring under a GDS 16/0 box.
-doc/adc_top.md gives its floorplan, pins, area, router and first timing.
+flash_adc_rc is the same layout under another name, extracted with Magic's
+resistance. doc/adc_top.md gives the floorplan, pins, area, router, the two
+views, the VIN reservoir's ground return, the return_path and decision
+benches, a comparison of the slice bench with the top, and the first timing.
 
 ## Set-up and use
 
@@ -30,7 +33,7 @@ On a fresh machine, two commands do all of the work:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist, then runs `signoff run` on each configuration |
+| `make` | builds every layout and netlist, then runs `signoff run` on each configuration (`make MC=full VIEW=rc` for a release's runs) |
 | `make test` | runs the unit tests |
 | `make floorplan` | draws doc/flash_adc_floorplan.png from the top's GDS |
 
@@ -68,7 +71,7 @@ every run uses one thread while the runs go in parallel.
 
 | Configuration | File | Cells |
 |---|---|---|
-| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c, gate_inv, gate_nand2, gate_nor2, gate_nor4, gate_xor2, gate_maj3, gate_outbuf, gate_row, backend, clock_buffer, flash_adc |
+| flash_adc | signoff/flash_adc.toml | adc_slice, adc_slice_boxed, ladder, tap_cap, tap_cap_1, tap_cap_2, vin_reservoir, ring_pplus, ring_nwell, ring_double, substrate_test, substrate_test_c, gate_inv, gate_nand2, gate_nor2, gate_nor4, gate_xor2, gate_maj3, gate_outbuf, gate_row, backend, clock_buffer, flash_adc, flash_adc_rc |
 | primitives | signoff/primitives.toml | router_4, router_16, router_64 |
 
 The locked specification is copied into signoff/ unchanged (the files
@@ -76,6 +79,17 @@ The locked specification is copied into signoff/ unchanged (the files
 includes flash_adc.limits.toml and flash_adc-$mc.limits.toml. With mc = short
 (the default) the full-ADC Monte Carlo rows run 2 samples; `make MC=full`
 runs the 40 of a release.
+
+The top is signed off on two views of one layout. flash_adc is extracted with
+`parasitics = "$view"`, "c" by default, and its long benches (ramp, power and
+kickback, not written yet) run on it in CI; a release runs them on "rc" with
+`-D view=rc` (`make VIEW=rc`). flash_adc_rc is always extracted with "rc" and
+carries the checks that need the wiring's resistance: the return_path bench
+(own row return_ohm, at most 1 Ω from the VIN reservoir's bottom plates to
+the tap capacitors' VSSA terminals) and the decision bench (own rows
+vin_error, at most 0.25 LSB, and code_errors, at most 0). Both are command
+benches, lyncor/analysis/return_path.py and lyncor/analysis/decision.py,
+that read the extracted netlist; doc/adc_top.md describes them.
 
 adc_slice_boxed is adc_slice under a GDS 16/0 box, as it sits in the digital
 half of the ADC, so that the kit's DigiBnd rules are checked on it too.
@@ -105,10 +119,9 @@ cell's subcircuit in FILE. The rings bench of flash_adc runs it on the top
 with the extracted netlist, for the row guard_ring, and the fault ring_gap
 must fail that row.
 
-tests/cases/ramp_short.sp with tests/cases/ramp_short.toml is a first form of
-the ramp bench (eight conversions on the extracted top), run by hand with
-`signoff sim tests/cases/ramp_short.toml ramp_short -j 3` and not part of
-`make`. doc/adc_top.md gives its figures.
+lyncor/studies/slice_kick.toml is a study configuration, run by hand and not
+by `make`, for lyncor/studies/slice_kick.py (doc/adc_top.md, Slice bench
+against the top).
 
 signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item

@@ -3,6 +3,9 @@
 flash_adc is the whole converter, drawn from the cells that are signed off on
 their own and wired by the project's router. lyncor/layout/flash_adc.py
 places the cells, draws the rings, supplies and pins, and writes a flat GDS.
+flash_adc_rc is the same layout and schematic under another cell name
+(`-rd cell=flash_adc_rc`, `--name flash_adc_rc`), for the checks that need
+the resistance of the wiring (section Views of the top).
 Its schematic (lyncor/netlist/templates/flash_adc.spice.j2) instantiates the
 same cells, so LVS compares every device of the flattened layout with the
 cells' own netlists.
@@ -35,9 +38,12 @@ The analog half holds, from left to right, the VIN reservoir (four 70.7 µm
 cap_cmim units in one column), the ladder, the fifteen tap capacitors and the
 VIN bus. Each tap capacitor sits beside its ladder tap and is joined to it on
 Metal1. The reservoir's top plate feeds the VIN bus, a TopMetal1 strap 4 µm
-wide beside the capacitors. Its bottom plate, the ladder's substrate strip and every capacitor's VSSA
-strip are tied to the p+ ring. The half is enclosed by the double ring, a p+
-ring on VSSA inside an n-well ring on VDDA.
+wide beside the capacitors. The ladder's substrate strip and every
+capacitor's VSSA strip are tied to the p+ ring. The reservoir's bottom plate
+(Metal5) is tied to the ring's left side and, through fifteen Metal5 straps
+over the ladder, to every tap capacitor's VSSA rail (section The reservoir's
+return). The half is enclosed by the double ring, a p+ ring on VSSA inside an
+n-well ring on VDDA.
 
 The digital half holds the fifteen slices at the 18 µm tap pitch, the clock
 buffer below the first slice and the back end, turned by 270° so that its
@@ -112,10 +118,11 @@ router reads.
 
 ## Sign-off
 
-flash_adc passes drc (the kit's deck, DigiBnd rules included), lvs with
-pins and device sizes, and pex with parasitics = "rc" in the flash_adc
-configuration. Magic's resistance extraction keeps VSSA and VSSD apart here,
-unlike in substrate_test.
+flash_adc and flash_adc_rc pass drc (the kit's deck, DigiBnd rules
+included), lvs with pins and device sizes, and pex in the flash_adc
+configuration, flash_adc with parasitics = "c" and flash_adc_rc with "rc".
+Magic's resistance extraction keeps VSSA and VSSD apart here, unlike in
+substrate_test.
 
 The rings bench runs the guard-ring check on the top's GDS, with the ports of
 the extracted netlist:
@@ -129,16 +136,248 @@ ring_gap (tests/faults/ring_gap.patch) cuts a slot one grid step high across
 the VSSA ring's Activ on the side that faces the digital half. The check
 then finds one p+ ring fewer than expected and prints `faults = 1`.
 
+## Views of the top
+
+The top is signed off on two views of one layout. flash_adc takes
+`parasitics = "$view"`, with `view = "c"` in the [vars] of
+signoff/flash_adc.toml, and flash_adc_rc, the same layout under another cell
+name, is always extracted with "rc". "c" keeps every device and every
+capacitance but no wire resistance, so it cannot see a drop across the
+wiring that the comparators' kick current flows through. The checks of such
+drops run on flash_adc_rc.
+
+| Bench | Cell | View in CI | View at a release |
+|---|---|---|---|
+| rings (row guard_ring) | flash_adc | "c" (the check reads the GDS) | "rc" |
+| return_path (row return_ohm) | flash_adc_rc | "rc" | "rc" |
+| decision (rows vin_error and code_errors) | flash_adc_rc | "rc" | "rc" |
+| ramp, power and kickback (not written yet) | flash_adc | "c" | "rc" |
+
+A release runs `make MC=full VIEW=rc`, which passes `-D mc=full -D view=rc`
+to `signoff run signoff/flash_adc.toml`.
+
+## The reservoir's return
+
+At each rising edge the fifteen comparators draw the kick charge out of VIN,
+and the reservoir's top plate gives most of it. The same current enters the
+reservoir's bottom plates from VSSA. Any resistance in that return which the
+tap capacitors' return does not share moves VIN against every tap by the
+current times that resistance, while the comparators decide.
+
+In the first drawing the bottom plates (Metal5, joined in one box over the
+four units) reached VSSA only through a Metal5 strip on the reservoir's left
+and three single-cut stacks from Metal1 to Metal5 into the left side of the
+p+ ring, at y = 20, 140 and 260 µm. Magic's extraction rules
+(ihp-sg13g2-extract.tech) give each of Via1 to Via4 9 Ω a cut, so each stack
+was 36 Ω and the three in parallel 12 Ω. The tap capacitors' VSSA rails run
+to the ring's right side, so the plates' current crossed the ring too. By hand
+that is 12 Ω plus a few tenths of an ohm of ring; the return_path bench gave
+12.35 Ω.
+
+The mend (reservoir_return in lyncor/layout/flash_adc.py) leaves those
+stacks and adds a Metal5 strap 12 µm wide from the plate over the ladder to
+each tap capacitor, and under each strap a row of 78 cuts on every level
+from Metal1 to Metal5 along the capacitor's VSSA rail. By hand one row is
+4 × 9 Ω / 78 = 0.46 Ω and one strap (about 3.7 squares at 88 mΩ a square)
+0.32 Ω, so the fifteen in parallel give about 0.05 Ω, before the spreading
+in the plates and rails. The straps stay below the 30 µm of Metal5 that the
+kit's deck allows without a slit (Slt.c.M5): a first drawing as one sheet
+45 µm wide failed drc there. The outline of the top is unchanged.
+
+| Layout | return_ohm (worst unit) | Units 1 to 4 | Source |
+|---|---|---|---|
+| first drawing | 12.35 Ω | 12.33, 12.32, 12.35, 12.35 Ω | `signoff sim signoff/flash_adc.toml return_path`, on a copy of the tree with the layout of commit 80725a1 |
+| with the straps | 0.135 Ω | 0.098, 0.095, 0.120, 0.135 Ω | the same command on this tree |
+
+The same runs print, for the record, the resistance from the reservoir's top
+plates to each slice's VIN-side input gates (19.1 Ω at slice 1 to 18.5 Ω at
+slice 8, 19.0 Ω at slice 15) and from each tap capacitor's gates to its
+slice's tap-side gates (37.2 Ω to 37.4 Ω). The mend does not change them.
+
+## return_path bench
+
+The return_path bench is a command bench of flash_adc_rc with no corners:
+
+    python3 -m lyncor.analysis.return_path "$SIGNOFF_NETLIST"
+
+lyncor/analysis/network.py reads the rc netlist (one flat subcircuit of R, C
+and X lines; any other line fails) and solves its resistors as a network:
+the source nodes are joined, the sink nodes are joined and grounded, one
+ampere goes in at the sources, and the resistance is the voltage there. A
+node with no resistor, or no resistive path between the two sets, fails the
+run. lyncor/analysis/return_path.py finds the reservoir's units (cap_cmim
+between VIN and VSSA), the tap capacitors (NMOS with the gate on tapK and
+drain and source on VSSA, whose drain, source and bulk pieces on VSSA are
+their terminals) and each slice's input devices (NMOS on xsliceK_tail, with
+the gate on VIN or on tapK). It prints return_ohm, the worst of the units'
+resistances from their bottom plate to the tap capacitors' terminals,
+joined, which the own row return_ohm holds to 1 Ω, and the VIN and tap path
+resistances above. tests/test_return_path.py checks the solve against hand
+calculations (series, parallel, a bridge of five resistors at 170/71 Ω,
+joined ends), two plates of unequal resistance in both orders, a value just
+past 1 Ω, a missing tap capacitor, a plate without a path, no reservoir, a
+garbled netlist in five ways and a missing file.
+
+## decision bench
+
+The decision bench is a command bench of flash_adc_rc at the three corners
+(lyncor/analysis/decision.py). It reads the rc netlist for the input gates
+of slices 1, 8 and 15 and the reservoir's units, writes one deck and runs it
+as one transient without reset, because an operating point on rc can take
+89 CPU-seconds. The step is limited to 2 ns, trtol = 1, and only the vectors
+that the deck reads are saved. Conversion 0 sets the latches. Then VIN
+parks within 2 mV of taps 1, 8 and 15 and is converted 25 mV below and
+25 mV above transitions 1, 8 and 15, one conversion each, from its source
+through 1 kΩ.
+
+A level must be reached within one cycle, and VIN's 1 kΩ with the 30 pF
+reservoir is a 30 ns time constant. The deck's fixture (ideal elements in the
+bench only) therefore adds a 10 Ω path from the source to VIN that is on
+only inside the precharge, from 5 ns after the falling edge to 1.5 ns before
+the rising one. At a parked tap the source is not the ideal tap: the taps
+still carry part of the last falling edge's kick at the next rising edge
+(16.6 mV at tap 8 at tt, tap_shift_mv_8 below), because all fifteen taps are
+kicked together and the ladder's slowest mode settles in tens of
+nanoseconds. The source there is a hold of the tap-side gates, tracked until
+1 ns before the edge, plus 0.5 mV. The run fails where VIN is not within
+2 mV of the tap just before the edge.
+
+The bench prints, for each parked tap K, vin_change_mv_K (the change of
+comparator K's gate-to-gate difference, VIN-side gates less tap-side gates,
+from 1 ns before its slice clock rises to the moment its S or R crosses
+VDD/2), drop_mv_K (the same change up to the moment of the largest current
+into the reservoir's bottom plates), peak_ma_K (that current, the sum of the
+kit's cap_cmim series resistors' currents), gap_mv_K, tap_shift_mv_K and
+decide_ns_K; vin_error_lsb, the worst |vin_change_mv_K| in LSB, for the own
+row vin_error (at most 0.25 LSB); and code_errors, the conversions 25 mV
+from a transition whose code differs from the ideal code of VIN at the 50 %
+point of the rising CLK, for the own row code_errors (at most 0). The parked
+conversions' codes are printed but not judged, because VIN is within 2 mV of
+the tap there. tests/test_decision.py checks the figures on waveforms built
+by hand.
+
+| Run | Corner | vin_change_mv 1 / 8 / 15 | drop_mv 1 / 8 / 15 | peak_ma 1 / 8 / 15 | vin_error_lsb | code_errors |
+|---|---|---|---|---|---|---|
+| first drawing | tt | -0.65 / -0.44 / -12.49 | -2.23 / -7.95 / -20.79 | 0.184 / 0.813 / 1.727 | 0.100 | 0 |
+| first drawing | ff_hot | -3.28 / -1.53 / -18.58 | -2.27 / -8.49 / -22.52 | 0.199 / 0.841 / 1.835 | 0.149 | 0 |
+| first drawing | ss_cold | SS_BEFORE |
+| with the straps | tt | -0.96 / +2.84 / -10.18 | -0.17 / +1.53 / -0.17 | 0.208 / 0.836 / 1.779 | 0.081 | 0 |
+| with the straps | ff_hot | -3.65 / +0.43 / -16.71 | -0.05 / +1.28 / -0.40 | 0.220 / 0.869 / 1.902 | 0.134 | 0 |
+| with the straps | ss_cold | +0.54 / +5.38 / -6.32 | +2.84 / +1.77 / +0.05 | 0.195 / 0.759 / 1.502 | 0.051 | 0 |
+
+The first drawing's rows are from `signoff sim signoff/flash_adc.toml
+decision -j 3` on a copy of the tree with the layout of commit 80725a1 and
+this bench, the rows with the straps from the same command on this tree
+(2026-12-24, six runs in parallel on the 8-core machine). The figures were
+read again from the runs' waveforms with `python3 -m lyncor.analysis.decision
+--read` once drop_mv had been added; nothing was simulated again. With the
+straps every row is met at every corner; the worst vin_error is 0.134 LSB at
+ff_hot, at tap 15, against 0.25.
+
+The other figures of the runs with the straps: gap_mv 0.56 to 0.60 mV at
+tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
+3.76 to 4.49, 16.11 to 17.36 and 1.82 to 1.96 mV; decide_ns 6.7 to 15.0 ns
+at tap 1 and 1.5 to 2.1 ns at taps 8 and 15. The operating point puts tap 1
+1.8 mV above and tap 15 1.8 mV below its ideal level before any kick, which
+is part of tap_shift there.
+
+### Second calculation at tap 8
+
+The return drop should be the plates' current times the return resistance of
+the return_path bench. At tap 8 in the first drawing at tt, the plates' peak
+current was 0.813 mA, and 0.813 mA × 12.35 Ω = 10.0 mV. drop_mv_8 read
+-7.95 mV, which is 0.79 of it with the right sign. The part of the drop that
+does not come from the return is the run with the straps (+1.53 mV there),
+and the difference of the two runs, -9.48 mV, is 0.95 of 0.813 mA × (12.35 Ω
+- 0.135 Ω) = 9.93 mV. At ff_hot the same difference is -9.77 mV against
+10.27 mV (0.95), and at tap 15 at tt -20.62 mV against 21.09 mV (0.98).
+
+vin_error, taken at the moment S or R crosses VDD/2, did not carry the drop:
+vin_change_mv_8 read -0.44 mV in the first drawing at tt against the 10.0 mV
+above, a factor of about 23. The plates' current flows for about half a
+nanosecond from 0.4 ns after the slice clock rises, and the outputs cross
+VDD/2 1.5 ns to 2.1 ns after the edge at taps 8 and 15, by which time VIN has
+come back. The first drawing's 12 Ω therefore gave vin_error 0.100 and
+0.149 LSB, both within the row. The return is held by the row return_ohm,
+and drop_mv is printed so that the drop during the comparators' first phase
+stays in view.
+
+## Slice bench against the top
+
+The slice offset bench (benches/offset.sp) drives each input through a
+network meant to stand for the ADC: VIN through 15 kΩ with 2 pF (one
+fifteenth of the reservoir behind fifteen times the source) and the tap
+through the ladder's Thevenin resistance at that tap with 1.5 pF.
+lyncor/studies/slice_kick.py runs the extracted slice through those networks
+with VIN 0.5 mV above VREF, two evaluations as in the offset bench, and
+prints for the second the same quantities as the decision bench:
+
+    signoff sim lyncor/studies/slice_kick.toml slice_kick --at vcm=0.775,1.65,2.525 -j 2
+
+| Corner | Tap | Tap residue before the edge, top / slice bench (mV) | vin_change at the decision, top / slice bench (mV) | VIN residue before the edge, slice bench (mV) |
+|---|---|---|---|---|
+| tt | 1 | +2.3 / 0.0 | -0.96 / -4.17 | +1.62 |
+| tt | 8 | +16.6 / +0.1 | +2.84 / +4.28 | +5.37 |
+| tt | 15 | +3.7 / 0.0 | -10.18 / -3.79 | +9.54 |
+| ff_hot | 1 | +2.7 / 0.0 | -3.65 / -4.50 | +2.15 |
+| ff_hot | 8 | +17.4 / +0.1 | +0.43 / +4.29 | +6.07 |
+| ff_hot | 15 | +3.6 / 0.0 | -16.71 / -6.27 | +10.37 |
+| ss_cold | 1 | +2.0 / 0.0 | +0.54 / -3.64 | +1.23 |
+| ss_cold | 8 | +16.1 / +0.1 | +5.38 / +4.02 | +4.83 |
+| ss_cold | 15 | +3.8 / 0.0 | -6.32 / -3.63 | +8.87 |
+
+The top's tap residue is tap_shift_mv of the decision bench less the
+operating point's own error of the ladder (+1.8 mV at tap 1, 0 at tap 8,
+-1.8 mV at tap 15 at tt, taken as the same at the other corners). The top's
+VIN residue cannot be read from the decision bench, whose fixture sets VIN.
+
+Two differences stand out:
+
+- **The tap side at tap 8.** In the top all fifteen taps are kicked up at
+  the falling edge at once, and that pattern decays through the ladder's
+  slowest modes, so 16 mV to 17 mV are left at tap 8 at the next rising edge.
+  The slice bench's Thevenin network (5 kΩ with 1.5 pF at tap 8, 7.5 ns)
+  leaves 0.1 mV. Transition 8 of the top therefore sits about 16 mV higher
+  than the slice bench's offset says.
+- **The VIN side at tap 15.** With VIN at tap 15 the other fourteen
+  comparators have their VIN-side device on and their tap-side device off,
+  so they draw more from VIN than the slice bench's fifteen equal slices: the
+  top's vin_change there is 2.7 mV to 10.4 mV more negative. That moves
+  transition 15 up by about as much.
+
+Both move the top's transitions 8 and 15 up. A transition moves by the tap
+residue's difference less the vin_change difference (top less slice bench):
++17.9 mV at transition 8 and +10.1 mV at transition 15 at tt, +21.2 mV and
++14.0 mV at ff_hot. Added to the slice bench's mean ± 3 sigma (-13.8 to
+0.9 mV at 1.65 V and -19.5 to -1.6 mV at 2.525 V at tt, -15.2 to 0.5 mV and
+-21.4 to -1.9 mV at ff_hot, doc/comparator.md), that gives about +4.1 to
++18.8 mV and -9.4 to +8.5 mV at tt, and +6.0 to +21.7 mV and -7.4 to
++12.1 mV at ff_hot, which leaves at least 14 mV of the ±36 mV limit. The
+estimate leaves out the VIN residue of the top, which nothing here
+measures, and it is no offset row: the rows stay on the slice bench.
+
+The slice bench was not changed. One attempt at a correction, the tap
+resistance times eight (the resistance that a kick shared by all fifteen taps
+sees at tap 8, R_seg × 8 × 8 / 2 = 40 kΩ), gave a tap residue of 10.8 mV at
+tap 8 at tt, but moved vin_change at tap 15 from -3.79 mV to +10.13 mV,
+away from the top's -10.18 mV (`signoff sim lyncor/studies/slice_kick.toml
+slice_kick --at vcm=0.775,1.65,2.525 --at rtap_scale=8`). A network of one
+slice cannot carry the kicks of the other fourteen, and the ramp bench on
+the top, which converts every transition, is the measurement of the
+transitions. The offset rows were therefore not run again.
+
 ## First timing
 
-tests/cases/ramp_short.sp is a first form of the ramp bench. It runs one
+The first timing came from tests/cases/ramp_short.sp, a first form of the
+ramp bench that the decision bench has since replaced (both files are in
+commit 80725a1 and were then removed). It ran one
 conversion that only sets the latches and then eight counted ones at
 10 MS/s, with VIN ramping through 1 kΩ so that it is sampled twice in each
 of the codes 6 to 9, 26 mV or more from a transition. It prints each code and
 sampled VIN, the count of codes that differ from the ideal code of that VIN,
-and ngspice's statistics (`rusage all`). tests/cases/ramp_short.toml is the
+and ngspice's statistics (`rusage all`). tests/cases/ramp_short.toml was the
 flash_adc configuration's library, cells and [spice] table with this one
-bench, so that it runs on the extracted top with `options = "klu rshunt=1e12"`:
+bench, so that it ran on the extracted top with `options = "klu rshunt=1e12"`:
 
     signoff sim tests/cases/ramp_short.toml ramp_short -j 3
 
