@@ -175,3 +175,23 @@ def test_main_fails_without_its_inputs(tmp_path, capsys):
                           "--vdd", "3.3", "--read"]) == 1
     assert decision.main(["--vdd", "3.3", "--netlist", "", "--header", "", "--dir", ""]) == 1
     assert "decision:" in capsys.readouterr().err
+
+
+def small_top(latches=True):
+    from test_return_path import adc
+    extra = "\n".join(f"R{k}s xslice{k}_s xslice{k}_s__a 1\nR{k}r xslice{k}_r xslice{k}_r__a 1" for k in decision.PARKED)
+    return adc(taps=15, extra=extra if latches else "")
+
+
+def test_probes_and_deck_name_the_parked_slices():
+    found, units = decision.probes(small_top())
+    assert found[8] == {"VIN": ["VIN__g8"], "tap": ["tap8__g"], "s": "xslice8_s", "r": "xslice8_r"}
+    assert units == ["X0", "X1"]
+    text, columns = decision.deck("header.spice", "cells.spice", found, units, decision.levels())
+    assert "@r.xdut.x0.r1[i]" in text and "v(xdut.tap15__g)" in text
+    assert columns[0] == "time" and "iplates" in columns
+
+
+def test_probes_fail_without_a_latch_node():
+    with pytest.raises(decision.NetlistError, match="no node xslice1_s"):
+        decision.probes(small_top(latches=False))

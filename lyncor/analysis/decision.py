@@ -36,7 +36,7 @@ only) places each level within one cycle: a 10 ohm path (BFAST), on only
 inside the precharge from 5 ns after the falling edge to 1.5 ns before the
 rising one, moves VIN to the source. The source is the conversion's ideal
 level, except at a parked tap: the taps still carry part of the last
-falling edge's kick there (about 15 mV at tap 8 at tt), so the source is a
+falling edge's kick there (about 17 mV at tap 8 at tt), so the source is a
 hold of the mean of the tap-side gates, tracked until 1 ns before the edge,
 plus PARK. From the rising edge on only the 1 kOhm drives VIN, from a
 source that does not move.
@@ -51,7 +51,7 @@ import numpy as np
 from lyncor.analysis.command import run_ngspice, signoff_arguments
 from lyncor.analysis.kickback import LEAD, KickbackError, decision, rising_edges, value_at
 from lyncor.analysis.network import Netlist, NetlistError, family
-from lyncor.analysis.return_path import MIM, input_gates, mos, reservoir_plates
+from lyncor.analysis.return_path import MIM, input_gates, mos
 from lyncor.analysis.waves import WaveError, interpolated_crossings, load
 
 VREFN, VREFP = 0.65, 2.65
@@ -109,9 +109,10 @@ def probes(text):
                 raise NetlistError(f"slice {k} has no node {node}")
             latch[name] = node
         found[k] = {"VIN": sides["VIN"], "tap": sides["tap"], **latch}
-    units = [name for name, nodes_, _ in netlist.devices(MIM)
-             if family(nodes_[0]) == "VIN" and family(nodes_[1]) == "VSSA"]
-    reservoir_plates(netlist)
+    units = [name for name, terminals, _ in netlist.devices(MIM)
+             if family(terminals[0]) == "VIN" and family(terminals[-1]) == "VSSA"]
+    if not units:
+        raise NetlistError("no cap_cmim between VIN and VSSA")
     return found, units
 
 
@@ -171,7 +172,7 @@ def fixture(plan, found):
     return lines
 
 
-def deck(header, netlist, found, units, plan, vdd):
+def deck(header, netlist, found, units, plan):
     stop = DELAY + len(plan) * PERIOD
     lets, columns = [], ["v(clk)", "v(vin)", "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(xdut.slice_clk)"]
     for k, nodes in found.items():
@@ -283,7 +284,7 @@ def main(argv=None):
         folder = Path(args.dir)
         plan = levels()
         found, units = probes(Path(args.netlist).read_text())
-        text, columns = deck(Path(args.header).resolve(), Path(args.netlist).resolve(), found, units, plan, args.vdd)
+        text, columns = deck(Path(args.header).resolve(), Path(args.netlist).resolve(), found, units, plan)
         if not args.read:
             (folder / WAVES).unlink(missing_ok=True)
             run_ngspice(folder, "decision.sp", text, DecisionError)
