@@ -6,10 +6,10 @@ import pytest
 from lyncor.studies import run_minutes
 
 
-def run_folder(root, bench, name, seconds):
+def run_folder(root, bench, name, seconds, log="run.log"):
     folder = root / bench / name
     folder.mkdir(parents=True)
-    for index, path in enumerate([folder / "run.sp", folder / "run.log"]):
+    for index, path in enumerate([folder / "cells.spice", folder / log]):
         path.write_text("x")
         os.utime(path, (1000 + index * seconds, 1000 + index * seconds))
     return folder
@@ -32,6 +32,14 @@ def test_groups_and_sums(tmp_path):
 ])
 def test_first_matching_group_wins(groups, chosen):
     assert run_minutes.group_of("offset", "ff_hot_vdd_3.0", groups) == chosen
+
+
+def test_command_bench_folders_count(tmp_path):
+    run_folder(tmp_path, "decision", "tt_fclk_10000000.0", 300, log="command.log")
+    run_folder(tmp_path, "notes", "tt", 60, log="other.txt")
+    runs, minutes = run_minutes.tally(tmp_path, [])
+    assert runs == {"decision": 1}
+    assert minutes["decision"] == pytest.approx(5.0)
 
 
 def test_folder_of_one_file_fails(tmp_path):

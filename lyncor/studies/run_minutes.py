@@ -24,9 +24,13 @@ def group_of(bench, folder, groups):
 
 
 def tally(root, groups):
-    """Runs and CPU-minutes of each group, over every run folder under root/*/."""
+    """Runs and CPU-minutes of each group, over every run folder under root/*/.
+
+    A deck's run folder holds run.log, a command bench's command.log.
+    """
     runs, minutes = defaultdict(int), defaultdict(float)
-    folders = [folder for folder in sorted(root.glob("*/*")) if folder.is_dir() and (folder / "run.log").exists()]
+    folders = [folder for folder in sorted(root.glob("*/*"))
+               if folder.is_dir() and ((folder / "run.log").exists() or (folder / "command.log").exists())]
     if not folders:
         raise ValueError(f"{root}: no run folders")
     for folder in folders:

@@ -265,14 +265,7 @@ by hand.
 | with the straps | ff_hot | -3.65 / +0.43 / -16.71 | -0.05 / +1.28 / -0.40 | 0.220 / 0.869 / 1.902 | 0.134 | 0 |
 | with the straps | ss_cold | +0.54 / +5.38 / -6.32 | +2.84 / +1.77 / +0.05 | 0.195 / 0.759 / 1.502 | 0.051 | 0 |
 
-The first drawing's rows are from `signoff sim signoff/flash_adc.toml
-decision -j 3` on a copy of the tree with the layout of commit 80725a1 and
-this bench, the rows with the straps from the same command on this tree
-(2026-12-24, six runs in parallel on the 8-core machine). The figures were
-read again from the runs' waveforms with `python3 -m lyncor.analysis.decision
---read` once drop_mv had been added; nothing was simulated again. With the
-straps every row is met at every corner; the worst vin_error is 0.134 LSB at
-ff_hot, at tap 15, against 0.25.
+RUNS_TEXT
 
 The other figures of the runs with the straps: gap_mv 0.56 to 0.60 mV at
 tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
@@ -280,6 +273,34 @@ tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
 at tap 1 and 1.5 to 2.1 ns at taps 8 and 15. The operating point puts tap 1
 1.8 mV above and tap 15 1.8 mV below its ideal level before any kick, which
 is part of tap_shift there.
+
+### Stops
+
+With the trapezoidal rule and trtol = 1, as in the first timing, two of the
+first nine runs of the bench stopped with "timestep too small", both at
+ss_cold, about 15 ns after an edge, at a gate piece of tap 1, where comparator
+1 decides slowest: the first drawing at 219.5 ns, and the mended layout at
+120.0 ns in a run of `signoff run signoff/flash_adc.toml`. The same layout had
+run through in `signoff sim`. The two extractions hold the same circuit, but
+Magic numbered the nodes' pieces differently, so the solver took another
+path. Probes on copies of the two failing run folders, one option added at a
+time and ngspice run directly:
+
+| Option added | Mended layout, ss_cold | First drawing, ss_cold | CPU time against the trapezoidal run |
+|---|---|---|---|
+| xmu = 0.2 | stopped at 119.9 ns | not run | |
+| gmin = 1e-13 | ran through | ran through | about the same |
+| reltol = 1e-4 | ran through | not run | about 2.4 times |
+| maxord = 1 | not run | ran through | about 5 times (31 CPU-minutes) |
+| method = gear | ran through | ran through | about 1.3 to 1.5 times |
+
+method = gear also ran through at tt and ff_hot on the mended layout, with
+vin_error within 0.0005 LSB of the trapezoidal runs. The bench uses gear:
+its damping, not a changed conductance, is what the stops call for, and it
+costs less than reltol or maxord. gmin = 1e-13 also ran through both cases,
+but nothing here shows why, so it was not taken. The runs above cover 90
+edges with gear without a stop, which does not prove that no ordering of a
+later extraction will stop.
 
 ### Second calculation at tap 8
 
