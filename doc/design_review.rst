@@ -156,9 +156,10 @@ Serious findings
      - One "timestep too small" fails CI, and trtol = 1 is not shown to
        prevent it.
      - serious
-     - Stops are counted over the first full runs of every bench. The
-       decision bench stopped once, on the first drawing at ss_cold, and
-       not on the mended layout (doc/adc_top.md, decision bench).
+     - Stops are counted over the first full runs of every bench. Three of
+       the decision bench's first runs stopped, all at ss_cold; the bench
+       now sets gmin = 1e-13, which took all three failing netlists past
+       the stop (doc/adc_top.md, decision bench, Stops).
      - The ramp issue counts the ramp's stops.
    * - R17
      - Nothing held the reservoir's return to its rule, and "c" is blind to

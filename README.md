@@ -162,9 +162,10 @@ benches have spread by up to a third, so the tail is not shown to be the
 cause. A 2-core machine would need about 35 minutes for the same CI with both
 cores busy, or 43 minutes at the 1.6 busy cores of an earlier pinned run. No
 2-core run has been made of this commit.
-The ramp, power and kickback benches are not in CI yet. The first timing of
-the extracted top (doc/adc_top.md) puts one CI ramp run at about 65
-CPU-minutes, far over the ramp's budget line of 42 for five runs.
+The ramp, power and kickback benches are not in CI yet. They will run on
+flash_adc's "c" view, at 5.9 to 7.2 CPU-seconds a conversion alone in the
+architecture's probe, against 19 to 22 on "rc", and 31 to 33 on "rc" in the
+first timing of doc/adc_top.md, whose deck saved every node.
 
 ## Repository
 

@@ -258,14 +258,18 @@ by hand.
 
 | Run | Corner | vin_change_mv 1 / 8 / 15 | drop_mv 1 / 8 / 15 | peak_ma 1 / 8 / 15 | vin_error_lsb | code_errors |
 |---|---|---|---|---|---|---|
-| first drawing | tt | -0.65 / -0.44 / -12.49 | -2.23 / -7.95 / -20.79 | 0.184 / 0.813 / 1.727 | 0.100 | 0 |
-| first drawing | ff_hot | -3.28 / -1.53 / -18.58 | -2.27 / -8.49 / -22.52 | 0.199 / 0.841 / 1.835 | 0.149 | 0 |
-| first drawing | ss_cold | SS_BEFORE |
-| with the straps | tt | -0.96 / +2.84 / -10.18 | -0.17 / +1.53 / -0.17 | 0.208 / 0.836 / 1.779 | 0.081 | 0 |
-| with the straps | ff_hot | -3.65 / +0.43 / -16.71 | -0.05 / +1.28 / -0.40 | 0.220 / 0.869 / 1.902 | 0.134 | 0 |
-| with the straps | ss_cold | +0.54 / +5.38 / -6.32 | +2.84 / +1.77 / +0.05 | 0.195 / 0.759 / 1.502 | 0.051 | 0 |
+| first drawing | tt | -0.66 / -0.59 / -12.46 | -2.02 / -7.63 / -20.49 | 0.172 / 0.801 / 1.741 | 0.100 | 0 |
+| first drawing | ff_hot | -3.28 / -1.58 / -18.58 | -2.01 / -8.20 / -22.44 | 0.189 / 0.830 / 1.860 | 0.149 | 0 |
+| first drawing | ss_cold | +0.67 / +1.81 / -7.89 | +0.87 / -6.97 / -17.38 | 0.175 / 0.717 / 1.495 | 0.063 | 0 |
+AFTER_ROWS
 
-RUNS_TEXT
+The first drawing's rows are from `signoff sim signoff/flash_adc.toml
+decision -j 3` on a copy of the tree with the layout of commit 80725a1 and
+the bench as committed in 052fea2 (2026-12-24, three runs in parallel on the
+8-core machine, 10.7 minutes wall and 26.2 CPU-minutes with the
+extraction). The rows with the straps are the CI run's (section CI figures
+of README.md), RUN_AFTER. With the straps every row is met at every corner;
+the worst vin_error is WORST_AFTER.
 
 The other figures of the runs with the straps: gap_mv 0.56 to 0.60 mV at
 tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
@@ -276,50 +280,55 @@ is part of tap_shift there.
 
 ### Stops
 
-With the trapezoidal rule and trtol = 1, as in the first timing, two of the
-first nine runs of the bench stopped with "timestep too small", both at
-ss_cold, about 15 ns after an edge, at a gate piece of tap 1, where comparator
-1 decides slowest: the first drawing at 219.5 ns, and the mended layout at
-120.0 ns in a run of `signoff run signoff/flash_adc.toml`. The same layout had
-run through in `signoff sim`. The two extractions hold the same circuit, but
-Magic numbered the nodes' pieces differently, so the solver took another
-path. Probes on copies of the two failing run folders, one option added at a
-time and ngspice run directly:
+Three of the first runs of the bench stopped with "timestep too small", all
+at ss_cold, 13 ns to 15 ns after an edge, at a gate piece of tap 1, where
+comparator 1 decides slowest: with the trapezoidal rule and trtol = 1 the
+first drawing at 219.5 ns and the mended layout at 120.0 ns (in a run of
+`signoff run signoff/flash_adc.toml`), and with method = gear the mended
+layout at 218.0 ns (in the clean-clone CI run of 052fea2). The same mended
+layout had run through in an earlier `signoff sim`. Each extraction holds
+the same circuit, but Magic numbers the nodes' pieces differently from run to
+run, so the solver takes another path and a stop cannot be reproduced by
+running again. Probes on copies of the three failing run folders, options
+changed one set at a time and ngspice run directly:
 
-| Option added | Mended layout, ss_cold | First drawing, ss_cold | CPU time against the trapezoidal run |
-|---|---|---|---|
-| xmu = 0.2 | stopped at 119.9 ns | not run | |
-| gmin = 1e-13 | ran through | ran through | about the same |
-| reltol = 1e-4 | ran through | not run | about 2.4 times |
-| maxord = 1 | not run | ran through | about 5 times (31 CPU-minutes) |
-| method = gear | ran through | ran through | about 1.3 to 1.5 times |
+| Options | Mended, trapezoidal stop at 120.0 ns | First drawing, stop at 219.5 ns | Mended, gear stop at 218.0 ns | CPU time against the trapezoidal run |
+|---|---|---|---|---|
+| xmu = 0.2 | stopped at 119.9 ns | not run | not run | |
+| reltol = 1e-4 | ran through | not run | stopped by hand after 8 minutes | about 2.4 times |
+| maxord = 1 | stopped by hand after 8 minutes | ran through | stopped by hand after 8 minutes | about 5 times (31 CPU-minutes) |
+| method = gear | ran through | ran through | the failing run | about 1.3 to 1.5 times |
+| gmin = 1e-13 | ran through | ran through | ran through | about the same |
+| method = gear and gmin = 1e-13 | not run | not run | ran through | about 1.3 times |
 
-method = gear also ran through at tt and ff_hot on the mended layout, with
-vin_error within 0.0005 LSB of the trapezoidal runs. The bench uses gear:
-its damping, not a changed conductance, is what the stops call for, and it
-costs less than reltol or maxord. gmin = 1e-13 also ran through both cases,
-but nothing here shows why, so it was not taken. The runs above cover 90
-edges with gear without a stop, which does not prove that no ordering of a
-later extraction will stop.
+The bench therefore sets `.options trtol=1 gmin=1e-13` with the trapezoidal
+rule. gmin is the conductance that ngspice adds across junctions; at
+-40 °C the junction currents are far below what 1e-12 S adds, but nothing
+here shows why the smaller value keeps the solver clear of the stop, and gear
+too had run through two of the failing cases before it stopped on the third.
+The figures of the runs that ran through agree within 0.2 mV in vin_change
+and 0.002 LSB in vin_error whichever option took them past the stop. This
+is no proof that a later extraction will not stop: the next stop is cured in
+the bench and recorded here.
 
 ### Second calculation at tap 8
 
 The return drop should be the plates' current times the return resistance of
 the return_path bench. At tap 8 in the first drawing at tt, the plates' peak
-current was 0.813 mA, and 0.813 mA × 12.35 Ω = 10.0 mV. drop_mv_8 read
--7.95 mV, which is 0.79 of it with the right sign. The part of the drop that
-does not come from the return is the run with the straps (+1.53 mV there),
-and the difference of the two runs, -9.48 mV, is 0.95 of 0.813 mA × (12.35 Ω
-- 0.135 Ω) = 9.93 mV. At ff_hot the same difference is -9.77 mV against
-10.27 mV (0.95), and at tap 15 at tt -20.62 mV against 21.09 mV (0.98).
+current was 0.801 mA, and 0.801 mA × 12.35 Ω = 9.89 mV. drop_mv_8 read
+-7.63 mV, which is 0.77 of it with the right sign. The part of the drop that
+does not come from the return is the run with the straps (A8_TT mV there),
+and the difference of the two runs, D8_TT mV, is R8_TT of 0.801 mA × (12.35 Ω
+- 0.135 Ω) = 9.78 mV. At ff_hot the same difference is D8_FF mV against
+10.13 mV (R8_FF), and at tap 15 at tt D15_TT mV against 21.27 mV (R15_TT).
 
 vin_error, taken at the moment S or R crosses VDD/2, did not carry the drop:
-vin_change_mv_8 read -0.44 mV in the first drawing at tt against the 10.0 mV
-above, a factor of about 23. The plates' current flows for about half a
+vin_change_mv_8 read -0.59 mV in the first drawing at tt against the 9.89 mV
+above, a factor of about 17. The plates' current flows for about half a
 nanosecond from 0.4 ns after the slice clock rises, and the outputs cross
 VDD/2 1.5 ns to 2.1 ns after the edge at taps 8 and 15, by which time VIN has
-come back. The first drawing's 12 Ω therefore gave vin_error 0.100 and
-0.149 LSB, both within the row. The return is held by the row return_ohm,
+come back. The first drawing's 12 Ω therefore gave vin_error 0.100, 0.149
+and 0.063 LSB, all within the row. The return is held by the row return_ohm,
 and drop_mv is printed so that the drop during the comparators' first phase
 stays in view.
 
