@@ -261,15 +261,19 @@ by hand.
 | first drawing | tt | -0.66 / -0.59 / -12.46 | -2.02 / -7.63 / -20.49 | 0.172 / 0.801 / 1.741 | 0.100 | 0 |
 | first drawing | ff_hot | -3.28 / -1.58 / -18.58 | -2.01 / -8.20 / -22.44 | 0.189 / 0.830 / 1.860 | 0.149 | 0 |
 | first drawing | ss_cold | +0.67 / +1.81 / -7.89 | +0.87 / -6.97 / -17.38 | 0.175 / 0.717 / 1.495 | 0.063 | 0 |
-AFTER_ROWS
+| with the straps | tt | -0.96 / +2.84 / -10.27 | -0.17 / +1.53 / -0.17 | 0.208 / 0.837 / 1.774 | 0.082 | 0 |
+| with the straps | ff_hot | -3.65 / +0.42 / -16.72 | -0.06 / +1.27 / -0.40 | 0.219 / 0.869 / 1.898 | 0.134 | 0 |
+| with the straps | ss_cold | +0.54 / +5.39 / -6.21 | +2.83 / +1.77 / +0.05 | 0.192 / 0.757 / 1.503 | 0.050 | 0 |
 
 The first drawing's rows are from `signoff sim signoff/flash_adc.toml
 decision -j 3` on a copy of the tree with the layout of commit 80725a1 and
-the bench as committed in 052fea2 (2026-12-24, three runs in parallel on the
-8-core machine, 10.7 minutes wall and 26.2 CPU-minutes with the
-extraction). The rows with the straps are the CI run's (section CI figures
-of README.md), RUN_AFTER. With the straps every row is met at every corner;
-the worst vin_error is WORST_AFTER.
+the bench as committed in 052fea2, which integrated with gear (2026-12-24,
+three runs in parallel on the 8-core machine, 10.7 minutes wall and 26.2
+CPU-minutes with the extraction). The rows with the straps are from the
+clean-clone `bash .ci/run` of commit 58871ff, whose bench integrates with
+the trapezoidal rule and gmin = 1e-13 (section Stops; README.md gives the
+run's CPU-minutes). With the straps every row is met at every corner; the
+worst vin_error is 0.134 LSB at ff_hot, at tap 15, against 0.25.
 
 The other figures of the runs with the straps: gap_mv 0.56 to 0.60 mV at
 tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
@@ -301,6 +305,9 @@ changed one set at a time and ngspice run directly:
 | gmin = 1e-13 | ran through | ran through | ran through | about the same |
 | method = gear and gmin = 1e-13 | not run | not run | ran through | about 1.3 times |
 
+method = gear also ran through at tt and ff_hot on the netlists of the run
+that stopped at 120.0 ns, in 8.8 and 11.4 minutes.
+
 The bench therefore sets `.options trtol=1 gmin=1e-13` with the trapezoidal
 rule. gmin is the conductance that ngspice adds across junctions; at
 -40 °C the junction currents are far below what 1e-12 S adds, but nothing
@@ -317,10 +324,16 @@ The return drop should be the plates' current times the return resistance of
 the return_path bench. At tap 8 in the first drawing at tt, the plates' peak
 current was 0.801 mA, and 0.801 mA × 12.35 Ω = 9.89 mV. drop_mv_8 read
 -7.63 mV, which is 0.77 of it with the right sign. The part of the drop that
-does not come from the return is the run with the straps (A8_TT mV there),
-and the difference of the two runs, D8_TT mV, is R8_TT of 0.801 mA × (12.35 Ω
-- 0.135 Ω) = 9.78 mV. At ff_hot the same difference is D8_FF mV against
-10.13 mV (R8_FF), and at tap 15 at tt D15_TT mV against 21.27 mV (R15_TT).
+does not come from the return is the run with the straps (+1.29 mV there),
+and the difference of the two runs, -8.92 mV, is 0.91 of 0.801 mA × (12.35 Ω
+- 0.135 Ω) = 9.78 mV. At ff_hot the same difference is -9.35 mV against
+10.13 mV (0.92), and at tap 15 at tt -20.22 mV against 21.27 mV (0.95).
+These four runs all integrate with gear, the bench of commit 052fea2: the
+first drawing's from the table above, and the mended layout's from the
+probes of section Stops at tt and ff_hot. drop_mv moves with the integration
+method by up to 3 mV at tap 1 (+2.79 mV with gear against -0.17 mV with the
+trapezoidal rule at tt), because it is read at one instant of a pulse half a
+nanosecond long; at tap 8 the two methods gave +1.29 and +1.53 mV.
 
 vin_error, taken at the moment S or R crosses VDD/2, did not carry the drop:
 vin_change_mv_8 read -0.59 mV in the first drawing at tt against the 9.89 mV
@@ -348,14 +361,16 @@ prints for the second the same quantities as the decision bench:
 |---|---|---|---|---|
 | tt | 1 | +2.3 / 0.0 | -0.96 / -4.17 | +1.62 |
 | tt | 8 | +16.6 / +0.1 | +2.84 / +4.28 | +5.37 |
-| tt | 15 | +3.7 / 0.0 | -10.18 / -3.79 | +9.54 |
+| tt | 15 | +3.7 / 0.0 | -10.27 / -3.79 | +9.54 |
 | ff_hot | 1 | +2.7 / 0.0 | -3.65 / -4.50 | +2.15 |
-| ff_hot | 8 | +17.4 / +0.1 | +0.43 / +4.29 | +6.07 |
-| ff_hot | 15 | +3.6 / 0.0 | -16.71 / -6.27 | +10.37 |
+| ff_hot | 8 | +17.4 / +0.1 | +0.42 / +4.29 | +6.07 |
+| ff_hot | 15 | +3.6 / 0.0 | -16.72 / -6.27 | +10.37 |
 | ss_cold | 1 | +2.0 / 0.0 | +0.54 / -3.64 | +1.23 |
-| ss_cold | 8 | +16.1 / +0.1 | +5.38 / +4.02 | +4.83 |
-| ss_cold | 15 | +3.8 / 0.0 | -6.32 / -3.63 | +8.87 |
+| ss_cold | 8 | +16.1 / +0.1 | +5.39 / +4.02 | +4.83 |
+| ss_cold | 15 | +3.8 / 0.0 | -6.21 / -3.63 | +8.87 |
 
+The top's figures are from the clean-clone CI run of commit 58871ff, the
+slice bench's from the command above (2026-12-24), on the same slice layout.
 The top's tap residue is tap_shift_mv of the decision bench less the
 operating point's own error of the ladder (+1.8 mV at tap 1, 0 at tap 8,
 -1.8 mV at tap 15 at tt, taken as the same at the other corners). The top's
@@ -372,17 +387,17 @@ Two differences stand out:
 - **The VIN side at tap 15.** With VIN at tap 15 the other fourteen
   comparators have their VIN-side device on and their tap-side device off,
   so they draw more from VIN than the slice bench's fifteen equal slices: the
-  top's vin_change there is 2.7 mV to 10.4 mV more negative. That moves
+  top's vin_change there is 2.6 mV to 10.5 mV more negative. That moves
   transition 15 up by about as much.
 
 Both move the top's transitions 8 and 15 up. A transition moves by the tap
 residue's difference less the vin_change difference (top less slice bench):
-+17.9 mV at transition 8 and +10.1 mV at transition 15 at tt, +21.2 mV and
-+14.0 mV at ff_hot. Added to the slice bench's mean ± 3 sigma (-13.8 to
++18.0 mV at transition 8 and +10.1 mV at transition 15 at tt, +21.1 mV and
++14.1 mV at ff_hot. Added to the slice bench's mean ± 3 sigma (-13.8 to
 0.9 mV at 1.65 V and -19.5 to -1.6 mV at 2.525 V at tt, -15.2 to 0.5 mV and
--21.4 to -1.9 mV at ff_hot, doc/comparator.md), that gives about +4.1 to
-+18.8 mV and -9.4 to +8.5 mV at tt, and +6.0 to +21.7 mV and -7.4 to
-+12.1 mV at ff_hot, which leaves at least 14 mV of the ±36 mV limit. The
+-21.4 to -1.9 mV at ff_hot, doc/comparator.md), that gives about +4.2 to
++18.9 mV and -9.4 to +8.5 mV at tt, and +5.9 to +21.6 mV and -7.3 to
++12.2 mV at ff_hot, which leaves at least 14 mV of the ±36 mV limit. The
 estimate leaves out the VIN residue of the top, which nothing here
 measures, and it is no offset row: the rows stay on the slice bench.
 
