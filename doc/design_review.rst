@@ -156,10 +156,12 @@ Serious findings
      - One "timestep too small" fails CI, and trtol = 1 is not shown to
        prevent it.
      - serious
-     - Stops are counted over the first full runs of every bench. Three of
-       the decision bench's first runs stopped, all at ss_cold; the bench
-       now sets gmin = 1e-13, which took all three failing netlists past
-       the stop (doc/adc_top.md, decision bench, Stops).
+     - Stops are counted over the first full runs of every bench. Five
+       runs of the decision bench stopped, all at ss_cold, the last two
+       with gear or gmin = 1e-13 set after the earlier stops. The bench now
+       limits the step to 0.5 ns, which ran through on the last failing
+       netlist, on six shuffled copies of it and on five new extractions
+       (doc/adc_top.md, decision bench, Stops).
      - The ramp issue counts the ramp's stops.
    * - R17
      - Nothing held the reservoir's return to its rule, and "c" is blind to

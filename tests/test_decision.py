@@ -192,6 +192,13 @@ def test_probes_and_deck_name_the_parked_slices():
     assert columns[0] == "time" and "iplates" in columns
 
 
+def test_deck_holds_the_step_to_half_a_nanosecond():
+    found, units = decision.probes(small_top())
+    text, _ = decision.deck("header.spice", "cells.spice", found, units, decision.levels())
+    trans = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(trans) == 1 and trans[0][4] == "0.5n"
+
+
 def test_probes_fail_without_a_latch_node():
     with pytest.raises(decision.NetlistError, match="no node xslice1_s"):
         decision.probes(small_top(latches=False))

@@ -63,6 +63,8 @@ PARKED = (1, 8, 15)
 # VIN parks this far above its tap, and must be within PARK_MV of it
 PARK = 0.5e-3
 PARK_MV = 2.0
+# largest transient step
+MAX_STEP = "0.5n"
 # levels on each side of a transition for the code check
 SIDE = 25e-3
 # fast settling path of the bench, on only inside the precharge
@@ -193,10 +195,10 @@ def deck(header, netlist, found, units, plan):
         "* decision bench, written by lyncor/analysis/decision.py",
         f".include {header}",
         f".include {netlist}",
-        "* trtol = 1 keeps the steps short at the clock edges (doc/adc_top.md, Convergence). Three of the",
-        "* first runs stopped with timestep too small at ss_cold, 13 ns to 15 ns after an edge, at a gate",
-        "* of tap 1, two with the trapezoidal rule and one with gear; gmin = 1e-13 took all three failing",
-        "* netlists past it (doc/adc_top.md, decision bench, Stops).",
+        "* trtol = 1 keeps the steps short at the clock edges (doc/adc_top.md, Convergence). The step is",
+        "* held to 0.5 ns because with 2 ns comparator 1's slow regeneration at ss_cold took one step from",
+        "* under 0.1 V to about 0.5 V and the next step then stopped with timestep too small, with either",
+        "* integration method and with gmin = 1e-13 (doc/adc_top.md, decision bench, Stops).",
         ".options trtol=1 gmin=1e-13",
         "VDDA vdda 0 {vdd}",
         "VDDD vddd 0 {vdd}",
@@ -211,7 +213,7 @@ def deck(header, netlist, found, units, plan):
         "set noaskquit",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 0.5n {stop:.6g} 0 2n",
+        f"tran 0.5n {stop:.6g} 0 {MAX_STEP}",
         *lets,
         f"wrdata {WAVES} " + " ".join(columns),
         "quit",

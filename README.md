@@ -121,7 +121,9 @@ must fail that row.
 
 lyncor/studies/slice_kick.toml is a study configuration, run by hand and not
 by `make`, for lyncor/studies/slice_kick.py (doc/adc_top.md, Slice bench
-against the top).
+against the top). lyncor/studies/stop_shuffle.py reruns a decision bench's
+run folder on netlists shuffled by fixed seeds, to test a cure for the
+bench's "timestep too small" stops (doc/adc_top.md, decision bench, Stops).
 
 signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item

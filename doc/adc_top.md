@@ -186,8 +186,8 @@ kit's deck allows without a slit (Slt.c.M5): a first drawing as one sheet
 
 | Layout | return_ohm (worst unit) | Units 1 to 4 | Source |
 |---|---|---|---|
-| first drawing | 12.35 Ω | 12.33, 12.32, 12.35, 12.35 Ω | `signoff sim signoff/flash_adc.toml return_path`, on a copy of the tree with the layout of commit 80725a1 |
-| with the straps | 0.135 Ω | 0.098, 0.095, 0.120, 0.135 Ω | the same command on this tree |
+| first drawing | 12.35 Ω | 12.33, 12.32, 12.35, 12.35 Ω | `signoff sim signoff/flash_adc.toml return_path` on this tree before the mend, with the layout of commit 80725a1 |
+| with the straps | 0.135 Ω | 0.098, 0.095, 0.120, 0.135 Ω | the same command after the mend, and the CI run of 58871ff (0.1346 Ω at each corner) |
 
 The same runs print, for the record, the resistance from the reservoir's top
 plates to each slice's VIN-side input gates (19.1 Ω at slice 1 to 18.5 Ω at
@@ -224,8 +224,9 @@ The decision bench is a command bench of flash_adc_rc at the three corners
 (lyncor/analysis/decision.py). It reads the rc netlist for the input gates
 of slices 1, 8 and 15 and the reservoir's units, writes one deck and runs it
 as one transient without reset, because an operating point on rc can take
-89 CPU-seconds. The step is limited to 2 ns, trtol = 1, and only the vectors
-that the deck reads are saved. Conversion 0 sets the latches. Then VIN
+89 CPU-seconds. The step is limited to 0.5 ns, with trtol = 1 and
+gmin = 1e-13 (section Stops), and only the vectors that the deck reads are
+saved. Conversion 0 sets the latches. Then VIN
 parks within 2 mV of taps 1, 8 and 15 and is converted 25 mV below and
 25 mV above transitions 1, 8 and 15, one conversion each, from its source
 through 1 kΩ.
@@ -275,6 +276,12 @@ the trapezoidal rule and gmin = 1e-13 (section Stops; README.md gives the
 run's CPU-minutes). With the straps every row is met at every corner; the
 worst vin_error is 0.134 LSB at ff_hot, at tap 15, against 0.25.
 
+The code check has less room than its 25 mV suggest at transition 8: tap 8
+still sits about 16 mV above its ideal level at the edge, so the level 25 mV
+above transition 8 is only about 9 mV above the tap there (9.4 mV at tt in
+the waveforms of the first trapezoidal run with the straps). It read right
+at every corner, before and after the mend.
+
 The other figures of the runs with the straps: gap_mv 0.56 to 0.60 mV at
 tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
 3.76 to 4.49, 16.11 to 17.36 and 1.82 to 1.96 mV; decide_ns 6.7 to 15.0 ns
@@ -284,17 +291,32 @@ is part of tap_shift there.
 
 ### Stops
 
-Three of the first runs of the bench stopped with "timestep too small", all
-at ss_cold, 13 ns to 15 ns after an edge, at a gate piece of tap 1, where
-comparator 1 decides slowest: with the trapezoidal rule and trtol = 1 the
-first drawing at 219.5 ns and the mended layout at 120.0 ns (in a run of
-`signoff run signoff/flash_adc.toml`), and with method = gear the mended
-layout at 218.0 ns (in the clean-clone CI run of 052fea2). The same mended
-layout had run through in an earlier `signoff sim`. Each extraction holds
-the same circuit, but Magic numbers the nodes' pieces differently from run to
-run, so the solver takes another path and a stop cannot be reproduced by
-running again. Probes on copies of the three failing run folders, options
-changed one set at a time and ngspice run directly:
+With the step limited to 2 ns, five runs of the bench stopped with
+"timestep too small", all at ss_cold, 13 ns to 15 ns after the rising edge of
+conversion 1 or 2, where comparator 1 decides, and each named a gate piece of
+tap 1 as the node in trouble.
+
+| Run | Integration | Stop |
+|---|---|---|
+| `signoff sim` of the first drawing | trapezoidal | 219.5 ns |
+| `signoff run` of the mended layout | trapezoidal | 120.0 ns |
+| clean-clone CI of 052fea2 | gear | 218.0 ns |
+| clean-clone CI of 9174dc9 | trapezoidal, gmin = 1e-13 | 218.8 ns |
+| `signoff sim signoff/flash_adc.toml decision --corner ss_cold` of 9174dc9, second of three runs | trapezoidal, gmin = 1e-13 | 120.04 ns |
+
+Comparator 1 works at the lowest common mode, 0.78 V, where the input pair
+at ss_cold is barely on, so S or R takes 13 ns to 15 ns to rise, with VIN
+parked at the tap (decide_ns_1, 15.0 ns) and 25 mV below it (about 14 ns in
+the waveforms of the abstol probe below). In the saved waveforms
+of the last stop the solver climbed that slow rise in steps of about 1 ns
+and took S from 0.07 V to 0.50 V in one step of 1.1 ns, and no step from
+there converged. Each extraction holds the same circuit, but Magic ties
+devices to other pieces of a net and numbers the pieces differently from run
+to run, so whether a run stops changes from one extraction to the next. Of
+the three runs of that `signoff sim`, the first and third ran through.
+
+The first probes were made on copies of the first three failing run folders,
+options changed one set at a time and ngspice run directly:
 
 | Options | Mended, trapezoidal stop at 120.0 ns | First drawing, stop at 219.5 ns | Mended, gear stop at 218.0 ns | CPU time against the trapezoidal run |
 |---|---|---|---|---|
@@ -305,18 +327,50 @@ changed one set at a time and ngspice run directly:
 | gmin = 1e-13 | ran through | ran through | ran through | about the same |
 | method = gear and gmin = 1e-13 | not run | not run | ran through | about 1.3 times |
 
-method = gear also ran through at tt and ff_hot on the netlists of the run
-that stopped at 120.0 ns, in 8.8 and 11.4 minutes.
+The bench took gear after the first two stops and gmin = 1e-13 after the
+third, and each stopped again on a later extraction. The probes of the last
+stop, on a copy of its run folder, changed one thing each:
 
-The bench therefore sets `.options trtol=1 gmin=1e-13` with the trapezoidal
-rule. gmin is the conductance that ngspice adds across junctions; at
--40 °C the junction currents are far below what 1e-12 S adds, but nothing
-here shows why the smaller value keeps the solver clear of the stop, and gear
-too had run through two of the failing cases before it stopped on the third.
-The figures of the runs that ran through agree within 0.2 mV in vin_change
-and 0.002 LSB in vin_error whichever option took them past the stop. This
-is no proof that a later extraction will not stop: the next stop is cured in
-the bench and recorded here.
+| Change | Outcome | CPU-seconds |
+|---|---|---|
+| none | stopped at 120.04 ns | 112 |
+| abstol = 1e-11 | stopped at 218.8 ns | 151 |
+| ngspice's sparse solver in place of KLU | stopped at 120.04 ns | 903 |
+| vntol = 1e-5 | ran through | 363 |
+| step limit 1 ns | ran through | 400 |
+| step limit 0.5 ns | ran through | 446 |
+
+The bench therefore limits the step to 0.5 ns, which stops the solver from
+crossing the latch's rise in one long step, and keeps trtol = 1 and
+gmin = 1e-13. The issue's 2 ns is the largest step allowed, so 0.5 ns is
+within it. Because stopping extractions come only by chance,
+lyncor/studies/stop_shuffle.py reruns the deck of one run folder on copies
+of its netlist whose subcircuit lines are shuffled by fixed seeds (seed 0
+keeps Magic's order), which changes the node numbering and so the solver's
+path. On the folder of the last stop:
+
+| Seeds | Step limit 2 ns | Step limit 0.5 ns |
+|---|---|---|
+| 1 to 4 | stopped at 120.04 ns, 116 to 123 CPU-s | ran through, 466 to 489 CPU-s |
+| 5 | stopped at 219.51 ns, 143 CPU-s | ran through, 472 CPU-s |
+| 6 | ran through, 385 CPU-s | ran through, 481 CPU-s |
+
+made by `python3 -m lyncor.studies.stop_shuffle RUN_FOLDER --spiceinit
+build/sim_ss2/spice --seeds 1 2 3 4 5 6 --tran "tran 0.5n 1.005e-06 0 2n"
+--tran "tran 0.5n 1.005e-06 0 0.5n" --jobs 7`. Five new extractions, each
+from `signoff sim signoff/flash_adc.toml decision --corner ss_cold` with the
+0.5 ns bench, all ran through, in 7.5 to 9.9 minutes wall with the
+extraction, with vin_error 0.048 to 0.050 LSB and code_errors 0. The same
+five folders rerun with the 2 ns step (stop_shuffle, seed 0) stopped in
+four, at 218.78 ns or 218.79 ns, and ran through in the fifth in 320
+CPU-seconds.
+The shorter step costs about a quarter more CPU time at ss_cold (481
+against 385 CPU-seconds on seed 6). It moves vin_change by under 0.3 mV
+and vin_error by under 0.002 LSB against the 2 ns runs that ran through,
+but drop_mv_1 from +2.8 mV to -0.3 mV, because drop_mv is read at one
+instant of a pulse half a nanosecond long. None of this proves that a
+later extraction cannot stop; the next stop is cured in the bench and
+recorded here.
 
 ### Second calculation at tap 8
 
