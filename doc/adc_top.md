@@ -187,7 +187,7 @@ kit's deck allows without a slit (Slt.c.M5): a first drawing as one sheet
 | Layout | return_ohm (worst unit) | Units 1 to 4 | Source |
 |---|---|---|---|
 | first drawing | 12.35 Ω | 12.33, 12.32, 12.35, 12.35 Ω | `signoff sim signoff/flash_adc.toml return_path` on this tree before the mend, with the layout of commit 80725a1 |
-| with the straps | 0.135 Ω | 0.098, 0.095, 0.120, 0.135 Ω | the same command after the mend, and the CI run of 58871ff (0.1346 Ω at each corner) |
+| with the straps | 0.135 Ω | 0.098, 0.095, 0.120, 0.135 Ω | the same command after the mend, and the CI runs of 58871ff and 6950f4f (0.1346 Ω at each corner) |
 
 The same runs print, for the record, the resistance from the reservoir's top
 plates to each slice's VIN-side input gates (19.1 Ω at slice 1 to 18.5 Ω at
@@ -262,18 +262,18 @@ by hand.
 | first drawing | tt | -0.66 / -0.59 / -12.46 | -2.02 / -7.63 / -20.49 | 0.172 / 0.801 / 1.741 | 0.100 | 0 |
 | first drawing | ff_hot | -3.28 / -1.58 / -18.58 | -2.01 / -8.20 / -22.44 | 0.189 / 0.830 / 1.860 | 0.149 | 0 |
 | first drawing | ss_cold | +0.67 / +1.81 / -7.89 | +0.87 / -6.97 / -17.38 | 0.175 / 0.717 / 1.495 | 0.063 | 0 |
-| with the straps | tt | -0.96 / +2.84 / -10.27 | -0.17 / +1.53 / -0.17 | 0.208 / 0.837 / 1.774 | 0.082 | 0 |
-| with the straps | ff_hot | -3.65 / +0.42 / -16.72 | -0.06 / +1.27 / -0.40 | 0.219 / 0.869 / 1.898 | 0.134 | 0 |
-| with the straps | ss_cold | +0.54 / +5.39 / -6.21 | +2.83 / +1.77 / +0.05 | 0.192 / 0.757 / 1.503 | 0.050 | 0 |
+| with the straps | tt | -0.98 / +2.80 / -10.18 | -0.18 / +1.51 / -0.19 | 0.222 / 0.829 / 1.806 | 0.081 | 0 |
+| with the straps | ff_hot | -3.65 / +0.42 / -16.72 | -0.06 / +1.27 / -0.37 | 0.214 / 0.866 / 1.860 | 0.134 | 0 |
+| with the straps | ss_cold | +0.55 / +5.40 / -6.36 | -0.26 / +1.72 / -0.29 | 0.204 / 0.766 / 1.546 | 0.051 | 0 |
 
 The first drawing's rows are from `signoff sim signoff/flash_adc.toml
 decision -j 3` on a copy of the tree with the layout of commit 80725a1 and
 the bench as committed in 052fea2, which integrated with gear (2026-12-24,
 three runs in parallel on the 8-core machine, 10.7 minutes wall and 26.2
 CPU-minutes with the extraction). The rows with the straps are from the
-clean-clone `bash .ci/run` of commit 58871ff, whose bench integrates with
-the trapezoidal rule and gmin = 1e-13 (section Stops; README.md gives the
-run's CPU-minutes). With the straps every row is met at every corner; the
+clean-clone `bash .ci/run` of commit 6950f4f, whose bench integrates with
+the trapezoidal rule, gmin = 1e-13 and a 0.5 ns step limit (section Stops;
+README.md gives the run's CPU-minutes). With the straps every row is met at every corner; the
 worst vin_error is 0.134 LSB at ff_hot, at tap 15, against 0.25.
 
 The code check has less room than its 25 mV suggest at transition 8: tap 8
@@ -282,7 +282,7 @@ above transition 8 is only about 9 mV above the tap there (9.4 mV at tt in
 the waveforms of the first trapezoidal run with the straps). It read right
 at every corner, before and after the mend.
 
-The other figures of the runs with the straps: gap_mv 0.56 to 0.60 mV at
+The other figures of the runs with the straps: gap_mv 0.56 to 0.59 mV at
 tap 1, 1.17 to 1.28 mV at tap 8 and 0.69 to 0.70 mV at tap 15; tap_shift_mv
 3.76 to 4.49, 16.11 to 17.36 and 1.82 to 1.96 mV; decide_ns 6.7 to 15.0 ns
 at tap 1 and 1.5 to 2.1 ns at taps 8 and 15. The operating point puts tap 1
