@@ -342,8 +342,8 @@ stop, on a copy of its run folder, changed one thing each:
 
 The bench therefore limits the step to 0.5 ns, which stops the solver from
 crossing the latch's rise in one long step, and keeps trtol = 1 and
-gmin = 1e-13. The issue's 2 ns is the largest step allowed, so 0.5 ns is
-within it. Because stopping extractions come only by chance,
+gmin = 1e-13. The bench's step limit was set at 2 ns at most, and 0.5 ns
+is within it. Because stopping extractions come only by chance,
 lyncor/studies/stop_shuffle.py reruns the deck of one run folder on copies
 of its netlist whose subcircuit lines are shuffled by fixed seeds (seed 0
 keeps Magic's order), which changes the node numbering and so the solver's
