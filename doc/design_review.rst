@@ -157,7 +157,7 @@ Serious findings
        prevent it.
      - serious
      - Stops are counted over the first full runs of every bench. Five
-       runs of the decision bench stopped, all at ss_cold, the last two
+       runs of the decision bench stopped, all at ss_cold, the last three
        with gear or gmin = 1e-13 set after the earlier stops. The bench now
        limits the step to 0.5 ns, which ran through on the last failing
        netlist, on six shuffled copies of it and on five new extractions

@@ -1,17 +1,4 @@
-"""Decision bench stops on shuffled extractions
-
-Magic writes the devices of an extraction in an order that changes from run to
-run, and the order decides the matrix's node numbering and so the solver's
-path. This study takes one run folder of the decision bench (decision.sp,
-cells.spice and header.spice, from signoff sim signoff/flash_adc.toml decision),
-writes copies of cells.spice with the lines of the top's subcircuit shuffled
-by fixed seeds (seed 0 keeps Magic's order), and runs the bench's deck on
-each copy with each tran line given. It prints whether each run went through
-or where it stopped, and its CPU seconds.
-
-    python3 -m lyncor.studies.stop_shuffle RUN_FOLDER --spiceinit DIR \\
-        --seeds 0 1 2 --tran "tran 0.5n 1.005e-06 0 2n" --jobs 8 --out build/shuffle
-"""
+"""Decision bench stops on shuffled netlists"""
 import argparse
 import os
 import random

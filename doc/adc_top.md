@@ -346,8 +346,8 @@ gmin = 1e-13. The bench's step limit was set at 2 ns at most, and 0.5 ns
 is within it. Because stopping extractions come only by chance,
 lyncor/studies/stop_shuffle.py reruns the deck of one run folder on copies
 of its netlist whose subcircuit lines are shuffled by fixed seeds (seed 0
-keeps Magic's order), which changes the node numbering and so the solver's
-path. On the folder of the last stop:
+keeps Magic's order), which changes the order in which ngspice numbers the
+nodes. On the folder of the last stop:
 
 | Seeds | Step limit 2 ns | Step limit 0.5 ns |
 |---|---|---|
@@ -355,21 +355,26 @@ path. On the folder of the last stop:
 | 5 | stopped at 219.51 ns, 143 CPU-s | ran through, 472 CPU-s |
 | 6 | ran through, 385 CPU-s | ran through, 481 CPU-s |
 
-made by `python3 -m lyncor.studies.stop_shuffle RUN_FOLDER --spiceinit
+The table was made by `python3 -m lyncor.studies.stop_shuffle RUN_FOLDER --spiceinit
 build/sim_ss2/spice --seeds 1 2 3 4 5 6 --tran "tran 0.5n 1.005e-06 0 2n"
---tran "tran 0.5n 1.005e-06 0 0.5n" --jobs 7`. Five new extractions, each
+--tran "tran 0.5n 1.005e-06 0 0.5n" --jobs 7`. Four of the six seeds
+stopped exactly where Magic's order did, so a shuffle moves the solver's
+path less than a new extraction does. Five new extractions, each
 from `signoff sim signoff/flash_adc.toml decision --corner ss_cold` with the
 0.5 ns bench, all ran through, in 7.5 to 9.9 minutes wall with the
 extraction, with vin_error 0.048 to 0.050 LSB and code_errors 0. The same
 five folders rerun with the 2 ns step (stop_shuffle, seed 0) stopped in
 four, at 218.78 ns or 218.79 ns, and ran through in the fifth in 320
 CPU-seconds.
+
 The shorter step costs about a quarter more CPU time at ss_cold (481
-against 385 CPU-seconds on seed 6). It moves vin_change by under 0.3 mV
+against 385 CPU-seconds on seed 6), and the three corners of the bench took
+22.4 CPU-minutes in the CI run of 6950f4f against 19.2 in that of 58871ff.
+It moves vin_change by under 0.3 mV
 and vin_error by under 0.002 LSB against the 2 ns runs that ran through,
 but drop_mv_1 from +2.8 mV to -0.3 mV, because drop_mv is read at one
 instant of a pulse half a nanosecond long. None of this proves that a
-later extraction cannot stop; the next stop is cured in the bench and
+later extraction cannot stop. A later stop is to be cured in the bench and
 recorded here.
 
 ### Second calculation at tap 8
