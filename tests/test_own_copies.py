@@ -41,7 +41,27 @@ def test_real_configuration_passes():
     comparisons = own_copies.compare(CONFIG, ROOT)
     assert comparisons, "no copy found"
     assert report(comparisons) == []
-    assert "offset_3sigma_tt" in [comparison.copy["name"] for comparison in comparisons]
+    names = [comparison.copy["name"] for comparison in comparisons]
+    assert "offset_3sigma_tt" in names and "dnl_tt" in names
+
+
+@pytest.mark.parametrize("old, new", [
+    ("max = 0.5", "max = 0.4"),
+    ('figure = "ramp.dnl_lsb"', 'figure = "ramp.inl_lsb"'),
+    ("at = {fclk = 1e7}", "at = {fclk = 2e7}"),
+    ('cell = "flash_adc"', 'cell = "flash_adc_rc"'),
+], ids=["tighter_max", "other_figure", "other_clock", "other_cell"])
+def test_changed_dnl_copy_fails(tmp_path, old, new):
+    text = CONFIG.read_text()
+    start = text.index('name = "dnl_tt"')
+    end = text.find("\n[[", start)
+    block = text[start:end]
+    assert old in block
+    path = tmp_path / "signoff" / "flash_adc.toml"
+    path.parent.mkdir()
+    path.write_text(text[:start] + block.replace(old, new) + text[end:])
+    print(f"edit dnl_tt: {old!r} -> {new!r}")
+    assert report(own_copies.compare(path, ROOT))
 
 
 def test_fault_names_a_copy():
@@ -91,8 +111,10 @@ def test_corners_outside_locked_row_fail(tmp_path, name, corners):
 
 
 def test_no_copy_is_an_error(tmp_path):
-    path = variant(tmp_path, 'corners = ["tt"]\n', "")
-    print("copy without corners, so no copy remains")
+    path = tmp_path / "signoff" / "flash_adc.toml"
+    path.parent.mkdir()
+    path.write_text(CONFIG.read_text().replace('corners = ["tt"]\n', ""))
+    print("copies without corners, so no copy remains")
     with pytest.raises(own_copies.CopyError, match="no own row"):
         own_copies.compare(path, ROOT)
 

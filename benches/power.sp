@@ -1,0 +1,81 @@
+* power bench: supply current and energy over 16 conversions at 10 MS/s
+
+* VIN ramps one code a conversion, so that counted conversion k samples the
+* code centre 0.7125 V + k LSB at the 50 % point of its rising CLK.
+* Conversion 0 only sets the latches and is not counted.
+.param vrefp=2.65 vrefn=0.65 rsource=1k creservoir=30p cload=50f delay=5n edge=1n
+.param lsb={(vrefp - vrefn) / 16} period={1 / fclk} conversions=16
+.param tsample={delay + edge / 2 + period}
+.param tstart={delay + period} tstop={tstart + conversions * period}
+
+* The 30 pF reservoir behind 1 kOhm lags the source by R C times the slope
+* (37.5 mV at 10 MS/s), so the source runs that much above the centres.
+.param slope={lsb * fclk} lag={rsource * creservoir * slope}
+.param vcentre={vrefn + lsb / 2 + lag}
+.param vstart={vcentre - slope * tsample} vstop={vcentre + slope * (tstop - tsample)}
+.csparam tstart={tstart}
+.csparam tstop={tstop}
+.csparam conversions={conversions}
+.csparam supply={vdd}
+.csparam reference={vrefp}
+
+* trtol = 1 keeps the steps short at the clock edges (doc/adc_top.md, Convergence)
+.options trtol=1
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+VREFP vrefp 0 {vrefp}
+VREFN vrefn 0 {vrefn}
+
+* clock
+VCLK clk 0 PULSE(0 {vdd} {delay} {edge} {edge} {0.5 / fclk - edge} {1 / fclk})
+
+* input ramp through the source resistance
+VSOURCE source 0 PWL(0 {vstart} {tstop} {vstop})
+RSOURCE source vin {rsource}
+
+XDUT vin vrefp vrefn clk d3 d2 d1 d0 vdda 0 vddd 0 flash_adc
+
+* output loads
+CD3 d3 0 {cload}
+CD2 d2 0 {cload}
+CD1 d1 0 {cload}
+CD0 d0 0 {cload}
+
+.save i(vdda) i(vddd) i(vrefp)
+
+.control
+set noaskquit
+tran 0.5n $&tstop 0 2n
+
+* A transient that stopped early prints no figure.
+let reached = time[length(time) - 1]
+if reached < tstop - 1p
+  echo power: the transient stopped at $&reached s
+  quit
+end
+
+* mean of each source's current over the counted conversions
+meas tran mean_vdda avg i(vdda) from=$&tstart to=$&tstop
+meas tran mean_vddd avg i(vddd) from=$&tstart to=$&tstop
+meas tran mean_vrefp avg i(vrefp) from=$&tstart to=$&tstop
+
+* turn into current delivered, in uA
+let vdda_ua = -1e6 * mean_vdda
+let vddd_ua = -1e6 * mean_vddd
+let vrefp_ua = -1e6 * mean_vrefp
+let idd_ua = vdda_ua + vddd_ua + vrefp_ua
+
+* energy a conversion, in pJ
+let power_uw = supply * (vdda_ua + vddd_ua) + reference * vrefp_ua
+let energy_pj = power_uw * 1e6 * (tstop - tstart) / conversions
+
+echo idd_ua = $&idd_ua
+echo energy_pj = $&energy_pj
+echo vdda_ua = $&vdda_ua
+echo vddd_ua = $&vddd_ua
+echo vrefp_ua = $&vrefp_ua
+quit
+.endc
+.end

@@ -49,7 +49,7 @@ of each sign-off run.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
 | KLayout with the SG13_dev PCells | the layout generators, run as `klayout -zz -r` |
 | ngspice with the kit's OSDI models | the benches and the unit tests that simulate |
-| Python 3.11 with numpy, scipy, jinja2, pytest, klayout | netlist writer, post scripts, studies, the guard-ring check, tests |
+| Python 3.11 with numpy, scipy, jinja2, pytest, klayout, matplotlib | netlist writer, post scripts, studies, the guard-ring check, plots, tests |
 
 `signoff` is a tool that the project needs. A block is signed off only when
 the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN means that every
@@ -81,15 +81,25 @@ includes flash_adc.limits.toml and flash_adc-$mc.limits.toml. With mc = short
 runs the 40 of a release.
 
 The top is signed off on two views of one layout. flash_adc is extracted with
-`parasitics = "$view"`, "c" by default, and its long benches (ramp, power and
-kickback, not written yet) run on it in CI; a release runs them on "rc" with
-`-D view=rc` (`make VIEW=rc`). flash_adc_rc is always extracted with "rc" and
+`parasitics = "$view"`, "c" by default, and its conversion benches run on it
+in CI: ramp (rows dnl, inl, t_valid and their Monte Carlo rows, the own copy
+dnl_tt, and the stretch rows offset_error, gain_error and monotonic), power
+(idd, idd_mc, energy) and kickback (stretch row kickback). A release runs
+them on "rc" with `-D view=rc` (`make VIEW=rc`). The ramp's samples a code
+and its ends are the [vars] per_code, ramp_low and ramp_high, 4 over 0.70 V
+to 2.60 V by default. The release corners take
+`-D per_code=16 -D ramp_low=0.525 -D ramp_high=2.775`, and the release Monte
+Carlo `-D per_code=8`. flash_adc_rc is always extracted with "rc" and
 carries the checks that need the wiring's resistance: the return_path bench
 (own row return_ohm, at most 1 Ω from the VIN reservoir's bottom plates to
 the tap capacitors' VSSA terminals) and the decision bench (own rows
-vin_error, at most 0.25 LSB, and code_errors, at most 0). Both are command
-benches, lyncor/analysis/return_path.py and lyncor/analysis/decision.py,
-that read the extracted netlist; doc/adc_top.md describes them.
+vin_error, at most 0.25 LSB, and code_errors, at most 0). return_path,
+decision and ramp are command benches (lyncor/analysis/return_path.py,
+decision.py and ramp.py) that write and run their own decks. power and
+kickback are plain decks in benches/, and kickback has the post script
+lyncor/analysis/kickback_bench.py. doc/adc_top.md describes them all, with
+the figures of each run and the plots of the tt ramp, which
+`python3 -m lyncor.analysis.ramp_plot` draws from a ramp run's codes.txt.
 
 adc_slice_boxed is adc_slice under a GDS 16/0 box, as it sits in the digital
 half of the ADC, so that the kit's DigiBnd rules are checked on it too.
@@ -100,7 +110,8 @@ and mirrored, abutting in one row, so that drc sees each cell edge against a
 neighbour. backend and clock_buffer lie under the 16/0 box too.
 
 offset_3sigma_tt is an own copy of the locked row offset_3sigma at tt only,
-for the fault half_width_input_offset. `python3 -m lyncor.checks.own_copies
+for the fault half_width_input_offset, and dnl_tt is the locked dnl at tt
+only, for the ADC's faults that the next issue adds. `python3 -m lyncor.checks.own_copies
 signoff/flash_adc.toml` compares every such copy with its locked row, and
 tests/test_own_copies.py runs it in `make test`. offset_sigma_hot_low and
 offset_3sigma_hot_low are own rows of another kind. They hold the slice's
@@ -182,7 +193,7 @@ first timing of doc/adc_top.md, whose deck saved every node.
 | lyncor/design/ | one TOML file of sizes per cell; study/ holds the sizings tried |
 | lyncor/layout/ | KLayout generators |
 | lyncor/netlist/ | jinja2 templates and the netlist writer |
-| lyncor/analysis/ | post scripts of the benches, the back end's reference model and vectors, kickback figures |
+| lyncor/analysis/ | command benches and post scripts, the back end's reference model and vectors, kickback figures, the ramp plots |
 | lyncor/studies/ | studies that are run by hand and not by signoff (offset sizing, kickback, clock load, corner crossings and others); their tests run in `make test` |
 | benches/ | ngspice decks |
 | signoff/ | configurations, locked copies and pending |
