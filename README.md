@@ -141,50 +141,43 @@ not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
 The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
-6950f4f on the 8-core machine (2026-12-24, empty HOME). CI took 21.3 minutes
-wall and 98.1 CPU-minutes in all, and signoff printed 16.7 minutes wall and
-93.1 CPU-minutes for flash_adc and 1.3 minutes wall and 1.6 CPU-minutes for
-primitives. The split over benches and faults is the sum, over each one's run
-folders, of the time from the first file being written to the last, printed
-by `python3 -m lyncor.studies.run_minutes build/signoff/flash_adc-short/spec
---group "hot_low=offset/.*vdd_3.0"` and the same without the group for
-build/signoff/flash_adc-short/faults/half_width_input_offset/run/spec. Those
-sums fall 2.8 CPU-minutes short of signoff's total for flash_adc, and the
-table gives that remainder, with the rings bench's 0.04, to DRC, LVS,
-extraction, the rings bench and the faults' rebuilds, which were not timed
-apart. No other work shared the machine during the run.
+cbcbc0e on the 8-core machine (2026-12-24, empty HOME). CI took 40.0 minutes
+wall and 221.3 CPU-minutes in all, and signoff printed 32.4 minutes wall and
+215.0 CPU-minutes for flash_adc and 1.7 minutes wall and 2.2 CPU-minutes for
+primitives. For its first 16 minutes two study runs of the back-end bench
+shared the machine. The split is the sum, over each bench's run folders, of
+the time from the first file being written to the last, printed by
+`python3 -m lyncor.studies.run_minutes build/signoff/flash_adc-short/spec
+--group "hot_low=offset/.*vdd_3.0"`. The fault half_width_input_offset,
+DRC, LVS, extraction and the rebuilds are the remainder of signoff's total.
 
 | Run | Runs | CPU-minutes | Budget (architecture, CI budget) |
 |---|---|---|---|
-| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 26.7 | 30 |
-| offset_sigma_hot_low and offset_3sigma_hot_low, ff_hot at 3.0 V, 40 samples | 40 | 3.2 | not budgeted |
-| slice hold and hold_mc | 43 | 12.1 | 12 |
-| fault half_width_input_offset, on offset_3sigma_tt | 120 | 8.2 | 10 |
-| backend bench, 3 corners | 3 | 16.7 | 15 (with the gates and clock) |
-| gates and clock benches, 3 corners each | 6 | 0.8 | part of the 15 above |
-| ladder_current and ladder_tap_error_mc | 43 | 0.1 | not budgeted |
-| decision bench on flash_adc_rc, 3 corners | 3 | 22.4 | 22 (with return_path) |
-| return_path bench on flash_adc_rc | 3 | 0.02 | part of the 22 above |
-| DRC, LVS and extraction of the 24 cells of flash_adc, rings bench, fault rebuilds and ring_gap | | 2.9 | 10 |
-| primitives: the three router cells and the fault spacing_cut | | 1.6 | 5 (with latches) |
-| package install, layouts, netlists and unit tests | | 3.4 | 5 |
-| whole CI | | 98.1 | 160 |
+| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 42.3 | 30 |
+| offset_sigma_hot_low and offset_3sigma_hot_low | 40 | 3.9 | not budgeted |
+| slice hold and hold_mc | 43 | 17.5 | 12 |
+| backend bench, 3 corners | 3 | 21.3 | 15 (with the gates and clock) |
+| gates and clock benches | 6 | 1.0 | part of the 15 above |
+| ladder_current and ladder_tap_error_mc | 43 | 0.2 | not budgeted |
+| ramp on "c", 3 corners and 2 samples | 5 | 57.9 | 42 |
+| power on "c", 3 corners and 2 samples | 5 | 22.4 | 12 |
+| kickback on "c", 3 corners | 3 | 9.7 | 4 |
+| decision and return_path on flash_adc_rc | 6 | 27.1 | 22 |
+| fault half_width_input_offset, DRC, LVS, extraction, rings, rebuilds | | 11.8 | 20 |
+| primitives | | 2.2 | 5 (with latches) |
+| package install, layouts, netlists and unit tests | | 4.1 | 5 |
+| whole CI | | 221.3 | 160 |
 
-Three lines are over their budget: hold by 0.1 CPU-minutes, the back end
-with the gates and clock by 2.5, and the decision bench with return_path by
-0.4, since its step was limited to 0.5 ns (doc/adc_top.md, decision bench,
-Stops). In the CI run of 58871ff, with a 2 ns step, the decision bench took
-19.2 CPU-minutes, and the offset rows 33.0 against 26.7 here, a spread
-between clean-clone runs of the same benches that no run was made to
-explain. The whole of CI stays at 98.1 of its 160 CPU-minutes. A 2-core
-machine would need about 49 minutes for the same CI with both cores busy, or
-about 61 minutes at the 1.6 busy cores of an earlier pinned run, which is
-past the specification's 60 minutes. No 2-core run has been made of this
-commit.
-The ramp, power and kickback benches are not in CI yet. They will run on
-flash_adc's "c" view, at 5.9 to 7.2 CPU-seconds a conversion alone in the
-architecture's probe, against 19 to 22 on "rc", and 31 to 33 on "rc" in the
-first timing of doc/adc_top.md, whose deck saved every node.
+CI is over its 160 CPU-minutes by 61, and every simulated line is over its
+budget line. The same ramp at tt took 7.8 CPU-minutes alone on the idle
+machine (`signoff sim signoff/flash_adc.toml ramp --corner tt --samples 0
+-j 1`) against 11.6 a run in CI, so eight runs in parallel cost about 1.5
+times as much as one, against the 1.27 that the budget assumes. The
+offset, hold and back-end lines also ran 20 % to 60 % above their figures
+in the CI run of 6950f4f. No cut has been made yet. A study of the back-end
+bench found no simulator setting that saves a third of its time (the rc
+netlist's supply meshes cost about 70 % of it in matrix factoring). A 2-core
+machine would need more than 60 minutes.
 
 ## Repository
 

@@ -151,10 +151,248 @@ drops run on flash_adc_rc.
 | rings (row guard_ring) | flash_adc | "c" (the check reads the GDS) | "rc" |
 | return_path (row return_ohm) | flash_adc_rc | "rc" | "rc" |
 | decision (rows vin_error and code_errors) | flash_adc_rc | "rc" | "rc" |
-| ramp, power and kickback (not written yet) | flash_adc | "c" | "rc" |
+| ramp, power and kickback | flash_adc | "c" | "rc" |
 
 A release runs `make MC=full VIEW=rc`, which passes `-D mc=full -D view=rc`
 to `signoff run signoff/flash_adc.toml`.
+
+## Ramp bench
+
+The ramp bench measures the transfer of the extracted top. VIN ramps through
+1 kΩ at 10 MS/s, and the comparators sample it at each rising CLK edge. The
+source passes vlow + (n - ½)·step at the 50 % point of the rising CLK of
+conversion n, with step = LSB/H. Conversion 0 only sets the latches and is
+not counted. The samples a code H and the ramp's ends come from the [vars]
+of signoff/flash_adc.toml:
+
+| Run | per_code | ramp_low (V) | ramp_high (V) | Counted conversions |
+|---|---|---|---|---|
+| CI (default) | 4 | 0.70 | 2.60 | 61 |
+| release corners on rc (`-D per_code=16 -D ramp_low=0.525 -D ramp_high=2.775 -D view=rc`) | 16 | 0.525 | 2.775 | 288 |
+| release Monte Carlo (`-D per_code=8`, with `-D mc=full`) | 8 | 0.70 | 2.60 | 122 |
+
+At H = 16 from 0.525 V the samples lie half a step from every ideal
+transition. At H = 4 from 0.70 V the source lies 3.1 mV (a tenth of a step) above
+each ideal transition, so a transition that moves up by more than 3.1 mV
+takes a sample from the code above it.
+
+The bench is a command bench. lyncor/analysis/ramp.py writes
+benches/ramp.sp into the run folder with the run's header, the extracted
+netlist and the ramp in place of the deck's `.param per_code=` line, runs
+ngspice and reads what the deck wrote. The deck limits the step to 2 ns with
+trtol = 1, saves only VIN, CLK and D[3:0], and writes one line a conversion
+to codes.txt, the code read 1 ns before the next rising edge and VIN at the
+50 % point of its own rising edge. The bench sets `minutes = 240` for the
+release ramp on rc. A run that stopped early writes no codes, and a code
+file with a missing, extra or unreadable line, or a code outside 0 to 15,
+gives no figure and fails the run.
+
+| Figure | Definition |
+|---|---|
+| dnl_lsb | largest \|DNL\| of codes 1 to 14, each code's hits divided by the mean hits of codes 1 to 14, less 1 |
+| inl_lsb | largest \|INL\| at transitions 1 to 15, where INL at transition k is the sum of the DNL of codes 1 to k - 1; the DNL of codes 1 to 14 sums to zero, so INL is zero at transitions 1 and 15 (terminal-based) |
+| offset_lsb | transition 1 against 0.775 V, with the transition taken halfway between the sampled VIN of the last conversion below it and the next one, so within half a step |
+| gain_error_lsb | transitions 1 and 15 apart, less 14 LSB, taken the same way |
+| t_valid_ns | rising CLK at VDD/2 to the last crossing of VDD/2 by any D bit before the next rising edge, worst counted conversion |
+| t_hold_ns | rising CLK at VDD/2 to the first such crossing, shortest counted conversion |
+| code_reversals | counted conversions whose code is below the code before, printed only |
+| hits_K | the histogram |
+
+The histogram needs hits in codes 0 and 15, so that transitions 1 and 15 lie
+inside the ramp. It cannot see D bits in the wrong order, because every code
+still gets its share of hits. code_reversals shows that case (seven
+reversals when D3 to D0 are reversed), and the stretch row monotonic prints
+it against zero. A D crossing that comes after the next rising edge is
+counted to the next conversion, so a conversion slower than a clock period
+would read fast. tests/test_ramp.py keeps that case as a listed miss
+(xfail). t_hold_ns would then read the late crossing as a short hold.
+
+The deck also measures t_valid of the first counted conversion that reads
+code 8 or more, with ngspice's `meas ... when v(d)=VDD/2 cross=last` on every
+D bit that crosses inside that conversion. The script prints that figure
+(t_valid_measured_ns) and its own for the same conversion (t_valid_same_ns),
+and fails the run where they differ by more than 0.05 ns.
+
+tests/test_ramp.py checks the figures on code streams made from known
+transition levels, with DNL and INL worked out in the test: a missing code
+(DNL -1), a code exactly 0.5 LSB wide (reported as 0.5) and one sample wider
+(0.5625), two wide codes of unequal width in both orders, an INL step and an
+INL bow, the offset and gain from the sampled VIN, and damaged code files. The
+timing cases are hand-made waveforms (t_valid and t_hold from the rising
+edge, the slower of two conversions in both orders, an inverted clock). The
+deck itself runs on tests/cases/flash_adc_stand_in.sp, a flash_adc of ideal
+elements whose D bits follow the quantised sample through RC of 5 ns to
+20 ns (plus the 50 fF load), where t_valid must read 20 kΩ × 1.05 pF × ln 2
+= 14.56 ns and t_hold 3.64 ns, both within 0.05 ns, and the deck's measure
+must agree.
+
+### Figures
+
+| View | Corner | dnl_lsb | inl_lsb | t_valid_ns | t_hold_ns | offset_lsb | gain_error_lsb | code_reversals | Hits of codes 0, 14, 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| "c" | tt | 0 | 0 | 9.24 | 3.66 | 0.089 | 0.063 | 0 | 3, 4, 2 |
+| "c" | tt, sample 1 | 0.236 | 0.236 | 9.12 | 3.68 | 0.089 | -0.188 | 0 | 3, 3, 3 |
+| "c" | tt, sample 2 | 0 | 0 | 9.43 | 3.65 | 0.089 | 0.063 | 0 | 3, 4, 2 |
+| "c" | ff_hot | 0 | 0 | 7.71 | 3.94 | 0.100 | 0.062 | 0 | 3, 4, 2 |
+| "c" | ss_cold | 0 | 0 | 13.39 | 3.81 | 0.078 | 0.062 | 0 | 3, 4, 2 |
+| rc | tt | 0.236 | 0.236 | 9.42 | 3.72 | 0.089 | -0.188 | 0 | 3, 3, 3 |
+| rc | ff_hot | 0 | 0 | 7.85 | 4.00 | 0.100 | 0.062 | 0 | 3, 4, 2 |
+| rc | ss_cold | 0 | 0 | 13.60 | 3.86 | 0.078 | 0.062 | 0 | 3, 4, 2 |
+
+The "c" rows are from the clean-clone CI run of cbcbc0e, and the `signoff
+sim` runs of the same benches on the working tree before that commit gave
+the same figures. The rc rows are from `signoff sim signoff/flash_adc.toml
+ramp -D view=rc --samples 0 -j 3` on the same tree. Every code of codes 1 to
+13 read its four hits in every run. The one narrow code is code 14 at tt on
+rc and in Monte Carlo sample 1 on "c". There the sample with VIN at
+2.5282 V at its sampling edge, 3.2 mV above transition 15, reads 15, its
+ideal code, while the other runs read 14, so code 14 gets 3 hits (DNL
+-0.236) in the runs whose transition 15 is nearer its ideal place. With 4
+samples a code the histogram cannot say more. The sampled VIN lags the
+source by 7.8 mV at 0.77 V and by nothing at 2.53 V (the tt code file), so
+the samples at the pin are not evenly spaced. That spread, 0.13 mV a
+sample, is below the histogram's resolution here.
+t_valid is 7.7 ns to 13.6 ns against the 100 ns limit, and the deck's
+measure and the script agreed within 0.005 ns in every run (conversion 32,
+the first to read code 8, 4.05 ns to 4.45 ns). The gain error of 0.06 LSB
+is half a step of 0.25 LSB, the resolution of the estimate, and so is the
+offset of 0.08 LSB to 0.10 LSB.
+
+`python3 -m lyncor.analysis.ramp_plot` draws the transfer curve and the
+linearity of a run from its codes.txt. The pictures below are of the tt run
+of the clean-clone CI run of cbcbc0e, drawn from its run folder with
+
+    python3 -m lyncor.analysis.ramp_plot RUN_FOLDER --per-code 4 --low 0.70 --high 2.60 --title "..." --prefix doc/ramp_tt
+
+![Transfer of the tt ramp](ramp_tt_transfer.png)
+
+![DNL and INL of the tt ramp](ramp_tt_linearity.png)
+
+## Power bench
+
+benches/power.sp runs sixteen counted conversions at 3.3 V and 10 MS/s after
+an uncounted first one, with VIN ramping one code a conversion through 1 kΩ,
+so that every comparator and every output bit toggles. The source runs
+R·C·slope = 37.5 mV above the code centres to make up for the reservoir's
+lag. The deck prints idd_ua, the mean of the currents delivered by VDDA,
+VDDD and VREFP over the sixteen conversions, energy_pj, the energy from the
+three sources over the same window divided by 16 (VREFP at 2.65 V), and
+each source's own mean.
+
+tests/test_power.py runs the deck on the stand-in, where the hand
+calculation is exact: 2.0 V / 20 kΩ = 100 µA from VREFP, 258 fF × 3.3 V ×
+10 MHz = 8.51 µA from VDDD for the clock load, and 26.5 pJ + 2.81 pJ a
+conversion. Every figure must agree within 2 %, and a case with a 33 kΩ load
+on VDDA shows that VDDA is counted.
+
+| View | Corner (3.3 V) | idd_ua | energy_pj | vddd_ua | vrefp_ua | vdda_ua |
+|---|---|---|---|---|---|---|
+| "c" | tt | 177.9 | 52.22 | 77.97 | 99.98 | -0.007 |
+| "c" | tt, sample 1 | 177.9 | 52.21 | 77.99 | 99.90 | -0.007 |
+| "c" | tt, sample 2 | 177.7 | 52.15 | 77.95 | 99.73 | -0.007 |
+| "c" | ff_hot | 192.6 | 56.49 | 83.75 | 108.90 | -0.007 |
+| "c" | ss_cold | 166.0 | 48.80 | 74.13 | 91.83 | -0.007 |
+| rc | tt | 177.6 | 52.12 | 77.90 | 99.70 | -0.007 |
+| rc | ff_hot | 192.2 | 56.37 | 83.68 | 108.53 | -0.007 |
+| rc | ss_cold | 165.7 | 48.73 | 74.10 | 91.61 | -0.007 |
+
+The "c" rows are from the CI run of cbcbc0e and the rc rows from `signoff sim
+signoff/flash_adc.toml power kickback -D view=rc --samples 0 -j 3` on the
+working tree before that commit. idd is met at every corner with more than
+half of the 400 µA limit to spare. VDDA delivers nothing and reads 7 nA
+flowing back into the source at every corner and on both views, which was
+not traced further.
+
+The hand calculation at tt counts the ladder and the clock load. The
+ladder's sixteen extracted segments of 1249.7 Ω draw 2.0 V / 19.995 kΩ =
+100.0 µA, against 99.98 µA from VREFP. The clock load of
+doc/digital_half.md, 258 fF for the slice column, draws 258 fF × 3.3 V ×
+10 MHz = 8.5 µA, so the two give 108.5 µA against 177.9 µA simulated, 1.64
+times as much. The hand figure leaves out the comparators' own nodes, the
+latches and the logic, so it is a lower bound. A halved simulated figure
+(89 µA) would fall below it, and a doubled one (356 µA) would be 3.3 times
+it. The rest, 69.5 µA from VDDD, is 463 fC a conversion a comparator, or
+about 140 fF switched through 3.3 V by each slice and its share of the
+logic.
+
+## Kickback bench
+
+benches/kickback.sp toggles VIN between 0.65 V and 2.65 V at every edge for
+eight edges after a first edge at 0.65 V, so that every comparator flips at
+every edge. VIN comes through 1 kΩ, and a 10 Ω path of the bench, on only
+inside the precharge, moves it to the new end within the cycle. The post
+script lyncor/analysis/kickback_bench.py prints settle_lsb, the worst tap
+error 1 ns before edges 2 to 9 against that tap's level 1 ns before edge 1,
+the tap that gives it, and each tap's peak kick after the last falling and
+the last rising edge. tests/test_kickback_bench.py checks it on hand-made
+waveforms (just inside and just past 0.25 LSB, the worse of two taps in both
+orders, damaged and missing files, a missing tap) and on the stand-in.
+
+| View | Corner | settle_lsb | Worst tap | Tap 8 kick after the falling edge (mV) | after the rising edge (mV) | Tap 14 after the falling edge (mV) |
+|---|---|---|---|---|---|---|
+| "c" | tt | 0.152 | 8 | +29.9 | -31.1 | +59.0 |
+| "c" | ff_hot | 0.157 | 8 | +33.1 | -34.8 | +62.4 |
+| "c" | ss_cold | 0.148 | 8 | +27.3 | -28.7 | +55.5 |
+| rc, 2 ns step | tt | 0.149 | 8 | +29.7 | -30.8 | +58.7 |
+| rc, 2 ns step | ff_hot | 0.155 | 8 | +32.9 | -34.5 | +62.1 |
+| rc, 0.5 ns step | ss_cold | 0.145 | 8 | +27.1 | -28.4 | |
+
+The "c" rows are from the CI run of cbcbc0e, with the 0.5 ns step. The rc
+rows at tt and ff_hot are from the `signoff sim` run above, with the 2 ns
+step, and the rc row at ss_cold is the rerun of that run's folder with a
+0.5 ns step (section Stops of the conversion benches). The stretch row
+kickback (0.25 LSB) is met everywhere.
+
+The plan's budget estimates the settling from the ladder's slowest mode,
+R_seg·C/(4 sin²(π/32)), 48.8 ns with 1.25 kΩ segments and the 1.5 pF tap
+capacitors (32 ns at the plan's 1 pF). At tap 8 at tt the falling edge
+leaves +29.9 mV, which that mode brings down to 29.9 mV × e^(-49/48.8) =
+11.0 mV by the next rising edge, and the rising edge's -31.1 mV leaves
+-31.1 mV × e^(-99/48.8) = -4.1 mV, so the estimate is about 7 mV
+(0.055 LSB). The bench reads 12.7 mV before the edges at which VIN falls and
+18.9 mV before those at which it rises (0.152 LSB), 1.8 to 2.7 times the
+estimate. The kick's faster modes die sooner than the slowest one, so the
+single mode is an upper bound for the decay of the edges' kicks alone. The
+difference comes from what the estimate leaves out: VIN moves 2 V inside the
+precharge, which couples onto the taps through the comparators, and tap 8
+decays from there with about 63 ns (a fit from 10 ns after the falling edge
+to 1 ns before the next rising one), slower than the 48.8 ns mode. That
+difference was not broken down further.
+
+## Stops of the conversion benches
+
+Any "timestep too small" voids a run, so the first full runs of the
+conversion benches on both views were counted. Each line is one run of one
+corner or sample, run through signoff.
+
+| Bench | View | Runs | Step limit | Stops | Run |
+|---|---|---|---|---|---|
+| ramp | "c" | 5 (3 corners, 2 samples) | 2 ns | 0 | `signoff sim` probes and the CI run of cbcbc0e |
+| power | "c" | 5 | 2 ns | 0 | the CI run of cbcbc0e |
+| kickback | "c" | 1 at tt, then 3 | 2 ns, then 0.5 ns | 0 | a `signoff sim` probe, then the CI run of cbcbc0e |
+| ramp | rc | 3 corners | 2 ns | 0 | `signoff sim ... ramp -D view=rc --samples 0` |
+| power | rc | 3 corners | 2 ns | 0 | `signoff sim ... power kickback -D view=rc --samples 0` |
+| kickback | rc | 3 corners | 2 ns | 1, ss_cold at 418.1 ns | the same |
+| decision | rc | 3 corners | 0.5 ns | 0 | the CI run of cbcbc0e |
+
+The one stop came in the kickback bench on the rc view at ss_cold, at
+418.1 ns, 13 ns after the rising edge at which VIN returns to 0.65 V, with
+ngspice naming VIN as the node in trouble. Comparator 1 decides slowly there
+(its tap at 0.775 V, VIN 125 mV below it, the input pair at ss and -40 °C
+barely on), the same place as the decision bench's stops (decision bench,
+Stops). The failing run folder was copied and run again with ngspice
+directly, one change at a time:
+
+| Change | Outcome | CPU-seconds |
+|---|---|---|
+| none (2 ns step) | stopped at 418.127 ns again | 328 to the stop |
+| step limited to 0.5 ns | ran through, settle_lsb 0.145 | 612 |
+| `maxord = 1`, 2 ns step | stopped by hand after 11.5 minutes, unfinished | 690 before it was stopped |
+
+The kickback bench now limits the step to 0.5 ns on both views, as the
+decision bench does. The ramp and power benches keep the 2 ns step, and no
+run of them has stopped so far. A later stop is to be cured in the bench and
+recorded here with the run that showed it.
 
 ## The reservoir's return
 
