@@ -358,3 +358,15 @@ def test_plots_of_a_run(tmp_path, capsys):
         assert Path(f"{prefix}{ending}").stat().st_size > 1000
     (folder / ramp.CODE_FILE).unlink()
     assert ramp_plot.main(arguments) != 0
+
+
+@pytest.mark.parametrize("per_code, low, high", [(4, 0.70, 2.60), (16, 0.525, 2.775), (8, 0.70, 2.60)])
+def test_configured_ramps_are_accepted(per_code, low, high):
+    ramp.check_ramp(per_code, low, high)
+
+
+@pytest.mark.parametrize("per_code, low, high", [(4, 0.524, 2.60), (4, 0.70, 2.776), (0, 0.70, 2.60),
+                                                 (4, 2.60, 0.70)])
+def test_ramps_past_the_limits_fail(per_code, low, high):
+    with pytest.raises(ramp.RampError):
+        ramp.check_ramp(per_code, low, high)

@@ -57,6 +57,12 @@ def samples(per_code, low, high):
     return int(np.floor((high - low) / (LSB / per_code) + 0.5))
 
 
+def check_ramp(per_code, low, high):
+    """The release ramp runs one LSB past each end of full scale, and no further."""
+    if per_code < 1 or not VREFN - LSB - 1e-9 <= low < high <= VREFP + LSB + 1e-9:
+        raise RampError(f"no ramp of {per_code} a code from {low} V to {high} V")
+
+
 def deck(template, header, netlist, per_code, low, high):
     """The bench deck with the run's includes and its ramp in place of the template's line."""
     lines = template.splitlines()
@@ -215,8 +221,7 @@ def main(argv=None):
             raise RampError("the run folder and supply are both needed")
         if abs(args.fclk * PERIOD - 1) > 1e-9:
             raise RampError(f"the bench runs at {1 / PERIOD:g} Hz, not at fclk = {args.fclk:g}")
-        if args.per_code < 1 or not VREFN <= args.low < args.high <= VREFP + LSB:
-            raise RampError(f"no ramp of {args.per_code} a code from {args.low} V to {args.high} V")
+        check_ramp(args.per_code, args.low, args.high)
         folder = Path(args.dir)
         count = samples(args.per_code, args.low, args.high)
         if not args.read:
