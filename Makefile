@@ -4,6 +4,10 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 MC ?= short
 VIEW ?= c
+# The rc and release runs keep trtol = 1 (doc/adc_top.md, Stops of the conversion benches).
+ifneq ($(VIEW)$(MC),cshort)
+TRTOL ?= 1
+endif
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BUILD := build
@@ -125,12 +129,13 @@ $(BUILD)/netlist/flash_adc_rc.spice: $(NETLIST_SOURCES)
 	$(PYTHON) -m lyncor.netlist.write flash_adc --name flash_adc_rc -o $@
 
 # sign-off, one configuration after the other
-# Only flash_adc has the Monte Carlo switch mc and the top's view in its
-# [vars]: make MC=full VIEW=rc gives a release's runs.
+# Only flash_adc has the Monte Carlo switch mc, the top's view and trtol in
+# its [vars]: make MC=full VIEW=rc gives a release's runs, at trtol = 1.
 signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \
 	  defines=""; grep -q '^mc = ' signoff/$$config.toml && defines="-D mc=$(MC)"; \
 	  grep -q '^view = ' signoff/$$config.toml && defines="$$defines -D view=$(VIEW)"; \
+	  grep -q '^trtol = ' signoff/$$config.toml && [ -n "$(TRTOL)" ] && defines="$$defines -D trtol=$(TRTOL)"; \
 	  echo "signoff run signoff/$$config.toml $$defines"; \
 	  /usr/bin/time -f "%e %U %S" -o $(BUILD)/$$config.time \
 	    signoff run signoff/$$config.toml $$defines || status=1; \

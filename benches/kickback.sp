@@ -14,9 +14,10 @@
 .param ramp=1n siemens=0.1
 .param fast_on={delay + period / 2 + 5n} fast_off={delay + period - 1.5n}
 
-* trtol = 1 keeps the steps short at the clock edges (doc/adc_top.md, Convergence).
-* The step is held to 0.5 ns because with 2 ns the rc view stopped at ss_cold
-* with timestep too small 13 ns after an edge (doc/adc_top.md, Stops).
+* The script that runs this deck writes the configuration's trtol over the
+* next line (doc/adc_top.md, Stops of the conversion benches). The step is
+* held to 0.5 ns because with 2 ns the rc view stopped at ss_cold with
+* timestep too small 13 ns after an edge.
 .options trtol=1
 
 * supplies and references

@@ -19,7 +19,8 @@
 .csparam supply={vdd}
 .csparam reference={vrefp}
 
-* trtol = 1 keeps the steps short at the clock edges (doc/adc_top.md, Convergence)
+* The script that runs this deck writes the configuration's trtol over the
+* next line (doc/adc_top.md, Stops of the conversion benches).
 .options trtol=1
 
 * supplies and references

@@ -24,7 +24,8 @@
 .csparam vrefn={vrefn}
 .csparam lsb={lsb}
 
-* trtol = 1 keeps the steps short at the clock edges (doc/adc_top.md, Convergence)
+* The script that runs this deck writes the configuration's trtol over the
+* next line (doc/adc_top.md, Stops of the conversion benches).
 .options trtol=1
 
 * supplies and references

@@ -2,11 +2,14 @@ Design review table
 ===================
 
 The review of the plan found eight serious cases (R1 to R8) and eleven minor
-ones, the review of the revised plan four more (R9 to R12), and the review
-of the top's views and CI budget five more (R13 to R17). Each row below names the failing case, its severity, the fix or the
-reason for none, and the test or sign-off run that covers it. A row whose test
-belongs to a block that is not built yet says so. Every open row has a line in
-signoff/pending.
+ones. The review of the revised plan found four more serious cases (R9 to
+R12) and the review of the top's views and CI budget five more (R13 to R17).
+The review of the temperature front end (R18 to R22) and the review of the
+CI budget and the next work items (R23 to R27) found five serious and five
+minor cases each. Each row below names the failing case, its severity, the
+fix or the reason for none, and the test or sign-off run that covers it. A
+row whose test is not built yet says so and names the block or work item that
+will build it, with its line in signoff/pending where that file has one.
 
 Serious findings
 ----------------
@@ -173,9 +176,155 @@ Serious findings
        transitions 1, 8 and 15.
      - Own rows return_ohm and code_errors on flash_adc_rc;
        tests/test_return_path.py and tests/test_decision.py.
+   * - R18
+     - range_mc with VOFF set from the ideal intercept. In the kit's models
+       V(PTAT) lies about 3 mV to 7 mV above UT·ln 8 and shifts with the
+       core's current, which puts VOUT at 2.42 V to 2.52 V at 125 °C, so
+       one of the 40 samples would pass 2.65 V with a probability of about
+       90 %.
+     - serious
+     - The sizing script keeps the inversion coefficient of M1 and M2 below
+       0.05 at every corner, -40 °C included, takes VOFF from the simulated
+       intercept at tt, and budgets the intercept's spread over the corners
+       against the room at each end of full scale.
+     - Rows range and range_mc of temp_sensor (frontend bench,
+       range_margin_mv) and lyncor/analysis/ptat_sizing.py with its test,
+       pending with the temperature front end (item 11). Listed as
+       temp_sensor:spec:range, temp_sensor:spec:range_mc and
+       unbuilt:temp_sensor:sizing.
+   * - R19
+     - Readings at 3.0 V and 3.6 V after a trim at 3.3 V. With a bare PMOS
+       mirror the drain of M2 follows VDDA, and the drain sensitivity moves
+       VOUT by about 92 mV/V, some 3.7 °C at each supply end against the
+       2 °C of trim_error.
+     - serious
+     - Matched NMOS cascodes with one common gate on the drains of M1 and
+       M2. The sizing script holds the two drains within 20 mV of each
+       other at 3.0 V and at 3.6 V.
+     - Rows trim_error and trim_error_mc and the printed supply_c_per_v of
+       the frontend bench at 3.0, 3.3 and 3.6 V, and the sizing script's
+       drain check, pending with the temperature front end (item 11).
+       Listed as unbuilt:temp_sensor:ptat_core and
+       unbuilt:temp_sensor:sizing.
+   * - R20
+     - The code sweep in CI, with an operating point and two conversions of
+       the whole ADC at ten temperatures, three corners and three supplies
+       (about 30 CPU-minutes under load), on top of a second DRC, LVS and
+       extraction of the ADC in temp_sensor.
+     - serious
+     - The latches are preset by .nodeset, so the first conversion after
+       the operating point is the one read. CI reads four temperatures
+       (-40, 15, 70 and 125 °C) and a release every 5 °C, and a release
+       checks once that the first and second conversions agree at every
+       point. The own row min_step_mv keeps every rise of VOUT on the
+       front end's 5 °C sweep above zero, which covers the gaps between the
+       four CI points. The front end and temp_sensor have a line of
+       13 CPU-minutes in the CI budget, and the cap after their item is
+       190.
+     - Rows monotonic and span of temp_sensor (tempsweep bench), the own
+       row min_step_mv (frontend bench) and the README's CPU-minute table,
+       pending with the temperature front end (item 11). Listed as
+       temp_sensor:spec:monotonic and temp_sensor:spec:span.
+   * - R21
+     - A core whose start-up device never conducts. Supply ramps of 1 µs
+       and 100 µs started the probe core at tt, ss and ff through coupling
+       and leakage, so the startup bench passed it, while silicon can stay
+       at zero current.
+     - serious
+     - The startup bench also starts from the zero-current state (the
+       core's gates set by .ic) with VDDA already up. A test patch that
+       disconnects the injector must fail the own row start_error_mv
+       (at most 1 mV, 50 µs after the start).
+     - Own row start_error_mv of the startup bench and the injector fault,
+       pending with the temperature front end (item 11). Listed as
+       unbuilt:temp_sensor:ptat_core.
+   * - R22
+     - The comparators' kick on VIN when the scaler drives it. Near 2.5 V
+       each evaluate edge takes about 2 pC from the 30 pF reservoir, and a
+       Miller output stage of a few µA leaves about half of it at the next
+       sampling edge, about 0.3 LSB (5 °C) that rises with VIN and that no
+       trim removes. The tempsweep reads the first conversions after an
+       operating point, before this error builds up.
+     - serious
+     - The output stage is sized for the kick (its sink current and gm,
+       with a local cap_cmim on VOUT where that is cheaper). An own row
+       vin_hold_lsb holds VIN's error at the sampling edge to 0.1 LSB over
+       at least 20 edges of continuous conversion with VOUT at its 125 °C
+       level, at ff_hot and ss_cold.
+     - Own row vin_hold_lsb of the vin_hold bench on temp_sensor, pending
+       with the temperature front end (item 11). Listed as
+       unbuilt:temp_sensor:scaler.
+   * - R23
+     - The centroid fault and its test case. Moving one finger of an
+       n-finger device by d grid steps leaves each device d/(2n) steps from
+       the pair's mean, so a move of two steps reads 0.5, 0.25 and 0.125
+       steps at 2, 4 and 8 fingers and never reaches the one-step limit.
+     - serious
+     - The pair axis is the mean of the gate centres of every finger,
+       dummies left out. At 2 fingers a device a move of 4 steps (1.0) must
+       pass and a move of 5 steps (1.25) must fail, and the centroid fault
+       moves a finger by 5 steps.
+     - The centroid check's tests and its fault, with the primitives and
+       the centroid check (item 9). Listed as primitives:spec:centroid and
+       unbuilt:check:centroid.
+   * - R24
+     - The release made with ``make VIEW=rc``, which also reruns the two
+       short samples and the two faults on rc (seven rc ramps of 111 to
+       122 CPU-minutes each), and a 40-sample Monte Carlo of about
+       1,000 CPU-minutes, which takes about 500 minutes on 2 cores.
+     - serious
+     - The release is two ``signoff sim`` runs, each with its own ``--out``
+       folder: the corners on rc with ``--samples 0``, and the Monte Carlo
+       on "c" with ``-D mc=full --samples 40``. Both run on 8 cores with the
+       core count recorded, and a run whose ramps would pass
+       ``minutes = 240`` on the cores it has is not started.
+     - The release runs and their committed short reports, with the release
+       item (item 8). Listed as unbuilt:study:release_mc.
+   * - R25
+     - A trtol above 1 chosen from CI's runs and carried into the release.
+       No stop in 1,000 edges still leaves room for about 18 stops in the
+       6,000 edges of the Monte Carlo run (95 % bound), and one stop voids
+       a corner that takes two hours.
+     - serious
+     - trtol is an entry of [vars], so each view and run sets its own. The
+       rc runs and the release runs keep trtol = 1 until a full release
+       ramp on each rc corner and 1,000 edges across the Monte Carlo samples
+       have run clean with the larger value. A CI bench on "c" takes a
+       larger trtol only where the stop count in doc/adc_top.md (section
+       Stops of the conversion benches) shows no stop.
+     - Being handled by the current work item, Room in CI (issue 21), in
+       signoff/flash_adc.toml and the stop count of doc/adc_top.md.
+   * - R26
+     - A conversion slower than one period only at ss_cold's 3.0 V. The
+       power bench ran at 3.3 V at every corner for idd, so its code check
+       would pass it.
+     - serious
+     - power_code_errors has no vdd in its ``at`` and runs at each corner's
+       own supply, which adds two power runs (about 2 CPU-minutes, in the
+       CI budget).
+     - Own row power_code_errors, not written yet. It comes with the next
+       item, the ADC faults and the power bench's code check (issue 22),
+       and has no line in signoff/pending.
+   * - R27
+     - One cap of 150 CPU-minutes for every later item. Without trtol = 7
+       the Room in CI item lands near 163 CPU-minutes and the faults item
+       adds 14, so neither could meet the cap.
+     - serious
+     - The plan sets a cap after each item (150, 166, 167, 170, 177 and
+       190 CPU-minutes), measured by a clean-clone run on an otherwise idle
+       8-core machine. An item that misses its cap records its best figure
+       and each attempt in the README, and the next item starts by
+       recovering the difference.
+     - Being handled by the current work item, Room in CI (issue 21). The
+       README's CPU-minute table is to record that item's measured figure
+       against the cap of 150. No figure has been measured yet.
 
 Minor findings
 --------------
+
+The first eleven rows come from the review of the plan, the next five from
+the review of the temperature front end, and the last five from the review
+of the CI budget and the next work items.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +377,59 @@ Minor findings
      - substrate_test with a 60/0 box in place of 16/0 gave "the ports VSSA
        and VSSD are shorted" in lvs and pex (doc/analog_half.md), so the
        16/0 box is kept.
+   * - The plan gave the VIN reservoir as 15 pF in one place and 30 pF in
+       another.
+     - The plan gives 30 pF, as drawn.
+     - The 30.0 pF reservoir of flash_adc (doc/adc_top.md), which
+       temp_sensor holds. The vin_hold bench is pending with the
+       temperature front end (item 11).
+   * - The current ratio of the core's PMOS mirror had no budget. In weak
+       inversion 25 µm² devices give about 3.6 % σ, or 1.7 °C at 125 °C,
+       as a slope error that the trim cannot remove.
+     - The mirror runs in strong inversion, with at least 0.3 V of
+       overdrive and devices large enough for σ below 1 %.
+     - Rows trim_error and trim_error_mc over 40 Monte Carlo samples, and
+       the sizing script's saturation check, pending with the temperature
+       front end (item 11).
+   * - Four code points in CI cannot see a reversal narrower than their
+       spacing.
+     - The own row min_step_mv on the front end's 5 °C sweep.
+     - Row min_step_mv, pending with the temperature front end (item 11).
+   * - The tempsweep would run the ADC at crossing corners that no ADC bench
+       has run.
+     - Those corners are run only where the crossings study asks for them.
+     - The crossings study, listed as unbuilt:study:corner_crossings.
+   * - The Thevenin resistance of the scaler's divider makes the source
+       resistance of VREFN part of the gain.
+     - The datasheet states the largest output resistance of the reference
+       for a given error.
+     - The datasheet, listed as unbuilt:views:datasheet.
+   * - At 190 CPU-minutes CI takes about 102 minutes on 2 cores, past the
+       specification's 60.
+     - The 2-core time stands in signoff/pending as ci:two_core_minutes,
+       with its measured figure, and the README says so.
+     - The row ci:two_core_minutes, which signoff/pending does not hold
+       yet.
+   * - The margin to the two-hour cut-off is only about 15 %.
+     - Each cap is measured by a clean-clone run on an otherwise idle
+       8-core machine.
+     - The README's CPU-minute table, filled by each work item in turn.
+   * - The plan's Faults section still gave the CI histogram 8 samples a
+       code.
+     - It gives 4, so a code fails at 7 hits or more, or at 1 or fewer.
+     - per_code = 4 in the [vars] of signoff/flash_adc.toml. The DNL faults
+       are pending with the ADC faults item (issue 22).
+   * - A fault's own copy could be cut to one common mode without a
+       measurement at the others.
+     - A copy is cut to one common mode only where the fault was measured
+       at every common mode.
+     - The shift of half_width_input_offset at 0.775, 1.65 and 2.525 V in
+       doc/comparator.md. The copy at one common mode comes with the Room
+       in CI item (issue 21).
+   * - The centroid item could redraw the slice's input pair after the
+       release runs.
+     - The GDS of adc_slice stays unchanged.
+     - The centroid item (item 9), listed as unbuilt:check:centroid.
 
 Second review of the plan
 -------------------------

@@ -45,6 +45,65 @@ def test_real_configuration_passes():
     assert "offset_3sigma_tt" in names and "dnl_tt" in names
 
 
+def test_real_copy_is_cut_to_one_common_mode():
+    copies = {comparison.copy["name"]: comparison for comparison in own_copies.compare(CONFIG, ROOT)}
+    offset = copies["offset_3sigma_tt"]
+    print(f"offset_3sigma_tt at {offset.copy['at']}, offset_3sigma at {offset.locked['at']}")
+    assert offset.copy["at"] == {"vcm": 1.65}
+    assert own_copies.conditions(offset) == ["tt", "vcm = 1.65"]
+    print(f"dnl_tt at {copies['dnl_tt'].copy['at']}, dnl at {copies['dnl_tt'].locked['at']}")
+    assert copies["dnl_tt"].copy["at"] == copies["dnl_tt"].locked["at"]
+
+
+@pytest.mark.parametrize("new", [
+    "vcm = 1.65", "vcm = [1.65]", "vcm = 2.525", "vcm = [2.525]", "vcm = 0.775", "vcm = [0.775, 1.65, 2.525]",
+], ids=["middle", "middle_in_list", "top", "top_in_list", "bottom", "uncut"])
+def test_copy_cut_to_one_common_mode_passes(tmp_path, new):
+    print(f"copy at {{{new}}} against the locked vcm = [0.775, 1.65, 2.525]")
+    assert report(own_copies.compare(variant(tmp_path, "vcm = 1.65", new), ROOT)) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vcm = 1.65", "vcm = 1.7"),
+    ("vcm = 1.65", "vcm = [1.7]"),
+    ("vcm = 1.65", "vcm = [1.65, 2.525]"),
+    ("vcm = 1.65", "vcm = [0.775, 2.525]"),
+    ("vcm = 1.65", "vcm = [0.775, 1.65, 2.525, 2.6]"),
+    ("vcm = 1.65", "vcm = []"),
+    ("vcm = 1.65", 'vcm = "1.65"'),
+    ("vcm = 1.65", "vcm = [[1.65]]"),
+    ("vcm = 1.65", "vcm = 1.65, fclk = 1e7"),
+    ("vcm = 1.65", "vin = 1.65"),
+    ("at = {vcm = 1.65}", "at = {}"),
+    ("at = {vcm = 1.65}\n", ""),
+    ("at = {vcm = 1.65}", "at = 1.65"),
+], ids=["value_not_locked", "value_not_locked_in_list", "two_values", "other_two_values", "extra_value",
+        "no_value", "string_value", "nested_list", "added_clock", "renamed_key", "empty_at", "no_at", "bare_at"])
+def test_changed_common_mode_fails(tmp_path, old, new):
+    print(f"edit the copy: {old!r} -> {new!r}")
+    found = report(own_copies.compare(variant(tmp_path, old, new), ROOT))
+    assert any(difference.startswith("at") for difference in found)
+
+
+def test_copy_at_own_temperature_fails(tmp_path):
+    print("the copy at tt, 1.65 V and 27 C, a temperature that no locked offset row sets")
+    found = report(own_copies.compare(variant(tmp_path, "vcm = 1.65", "vcm = 1.65, temp = 27"), ROOT))
+    assert any("copies no locked row" in difference for difference in found)
+
+
+@pytest.mark.parametrize("copy_at, locked_at, count", [
+    ({"vcm": 1.65, "temp": 27}, {"vcm": [0.775, 1.65], "temp": [27, 125]}, 1),
+    ({"vcm": 1.65, "temp": [27, 125]}, {"vcm": [0.775, 1.65], "temp": [27, 125]}, 0),
+    ({"vcm": 1.65, "temp": 125}, {"vcm": [0.775, 1.65], "temp": 27}, 1),
+    ({"fclk": 1e7}, {"fclk": 1e7}, 0),
+    ({"fclk": [1e7]}, {"fclk": 1e7}, 1),
+], ids=["two_keys_cut", "one_key_cut", "scalar_changed", "equal", "scalar_put_in_list"])
+def test_at_differences(copy_at, locked_at, count):
+    found = own_copies.at_differences(copy_at, locked_at)
+    print(f"copy at {copy_at} against {locked_at}: {found}")
+    assert len(found) == count
+
+
 @pytest.mark.parametrize("old, new", [
     ("max = 0.5", "max = 0.4"),
     ('figure = "ramp.dnl_lsb"', 'figure = "ramp.inl_lsb"'),
@@ -74,17 +133,18 @@ def test_fault_names_a_copy():
 
 @pytest.mark.parametrize("old, new", [
     ("max = 36", "max = 35"),
+    ("min = -36", "min = -35"),
     ('statistic = "3sigma"', 'statistic = "sigma"'),
-    ("vcm = [0.775, 1.65, 2.525]", "vcm = [0.775, 1.65, 2.525, 2.6]"),
-    ("vcm = [0.775, 1.65, 2.525]", "vcm = [0.775, 2.525]"),
+    ('figure = "offset.offset_mv"', 'figure = "hold.flips"'),
+    ('figure = "offset.offset_mv"', 'figure = "offset.sigma_mv"'),
     ("samples = 40\n", ""),
     ("samples = 40", "samples = 20"),
     ('unit = "mV"', 'unit = "V"'),
     ('cell = "adc_slice"', 'cell = "adc_slice_boxed"'),
     ("min = -36\n", ""),
     ('corners = ["tt"]', 'corners = ["tt"]\nstretch = true'),
-], ids=["tighter_max", "other_statistic", "extra_vcm", "missing_vcm", "no_samples", "fewer_samples",
-        "other_unit", "other_cell", "no_min", "added_stretch"])
+], ids=["tighter_max", "tighter_min", "other_statistic", "locked_figure", "own_figure", "no_samples",
+        "fewer_samples", "other_unit", "other_cell", "no_min", "added_stretch"])
 def test_changed_copy_fails(tmp_path, old, new):
     print(f"edit the copy: {old!r} -> {new!r}")
     found = report(own_copies.compare(variant(tmp_path, old, new), ROOT))

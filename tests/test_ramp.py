@@ -258,7 +258,7 @@ def stand_in_run(folder, netlist=STAND_IN, per_code=4, low=0.70, high=2.60):
 def main_figures(folder, capsys, per_code=4, low=0.70, high=2.60):
     capsys.readouterr()
     status = ramp.main(["--read", "--dir", str(folder), "--vdd", "3.3", "--per-code", str(per_code),
-                        "--low", str(low), "--high", str(high)])
+                        "--low", str(low), "--high", str(high), "--trtol", "1"])
     printed = capsys.readouterr()
     values = {}
     for line in printed.out.splitlines():

@@ -58,8 +58,8 @@ def test_kickback_array_scales_the_capacitors():
     lines = netlist.splitlines()
     assert sum(line.startswith("XSLICE") and line.endswith(" adc_slice") for line in lines) == 15
     assert netlist.count("XRESERVOIR VIN VSSA vin_reservoir") == 1
-    # 1.5 pF at tap 3 asks 332.1 um2, which the template draws in 23 fingers
-    assert "tap_cap: sg13_hv_nmos gate capacitor from TAP to VSSA, 23 fingers" in netlist
+    # 1.5 pF at tap 3 asks 367.1 um2 at l = 4.2 um, which the template draws in 6 fingers
+    assert "tap_cap: sg13_hv_nmos gate capacitor from TAP to VSSA, 6 fingers" in netlist
     # four units of 7.5 pF at 1.5 fF/um2
     assert netlist.count("cap_cmim w=70.710u l=70.710u") == 4
 

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lyncor.analysis.command import run_ngspice, signoff_arguments
+from lyncor.analysis.command import run_ngspice, signoff_arguments, with_trtol
 from lyncor.analysis.waves import WaveError, interpolated_crossings, load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -63,9 +63,9 @@ def check_ramp(per_code, low, high):
         raise RampError(f"no ramp of {per_code} a code from {low} V to {high} V")
 
 
-def deck(template, header, netlist, per_code, low, high):
-    """The bench deck with the run's includes and its ramp in place of the template's line."""
-    lines = template.splitlines()
+def deck(template, header, netlist, per_code, low, high, trtol=1):
+    """The bench deck with the run's includes, its trtol and its ramp in place of the template's lines."""
+    lines = with_trtol(template, trtol, RampError).splitlines()
     ramp = [index for index, line in enumerate(lines) if line.startswith(".param per_code=")]
     if len(ramp) != 1:
         raise RampError(f"the deck has {len(ramp)} lines '.param per_code=', one expected")
@@ -213,6 +213,7 @@ def main(argv=None):
     parser.add_argument("--low", type=float, required=True)
     parser.add_argument("--high", type=float, required=True)
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK") or 1 / PERIOD))
+    parser.add_argument("--trtol", type=float, required=True)
     parser.add_argument("--template", default=str(DECK))
     parser.add_argument("--read", action="store_true", help="only read the files that a run left in --dir")
     args = parser.parse_args(argv)
@@ -228,7 +229,7 @@ def main(argv=None):
             if not args.netlist or not args.header:
                 raise RampError("the netlist and header are both needed")
             text = deck(Path(args.template).read_text(), Path(args.header).resolve(),
-                        Path(args.netlist).resolve(), args.per_code, args.low, args.high)
+                        Path(args.netlist).resolve(), args.per_code, args.low, args.high, args.trtol)
             for name in (WAVES, CODE_FILE, MEASURED):
                 (folder / name).unlink(missing_ok=True)
             run_ngspice(folder, "ramp.sp", text, RampError)

@@ -68,10 +68,43 @@ def locked_name(copy):
     return name[: -len(suffix)] if name.endswith(suffix) and len(name) > len(suffix) else name
 
 
+def one_of(value, values):
+    """True for a single value, bare or in a list of one, that the locked list holds."""
+    if isinstance(value, list):
+        if len(value) != 1:
+            return False
+        value = value[0]
+    return isinstance(values, list) and not isinstance(value, (list, dict)) and value in values
+
+
+def at_differences(copy_at, locked_at):
+    """Departures of a copy's conditions, which may keep one value of one locked list."""
+    found, cut = [], []
+    for key in sorted(set(copy_at) | set(locked_at)):
+        if key not in copy_at:
+            found.append(f"at.{key}: missing, locked row has {locked_at[key]!r}")
+        elif key not in locked_at:
+            found.append(f"at.{key}: {copy_at[key]!r} added, locked row has none")
+        elif copy_at[key] == locked_at[key]:
+            continue
+        elif one_of(copy_at[key], locked_at[key]):
+            cut.append(key)
+        else:
+            rule = "a copy may keep only one of its values" if isinstance(locked_at[key], list) else "a copy must keep it"
+            found.append(f"at.{key}: {copy_at[key]!r}, locked row has {locked_at[key]!r}, and {rule}")
+    if len(cut) > 1:
+        found.append(f"at: {', '.join(cut)} are all cut, and a copy may cut only one")
+    return found
+
+
 def differences(copy, locked, corners):
-    """Every way in which a copy departs from its locked row, beyond the keys a copy may change."""
+    """Every way in which a copy departs from its locked row, beyond its corners and one cut condition."""
     found = []
-    for key in sorted((set(copy) | set(locked)) - set(FREE_KEYS)):
+    keys = set(copy) | set(locked)
+    if isinstance(copy.get("at"), dict) and isinstance(locked.get("at"), dict):
+        found += at_differences(copy["at"], locked["at"])
+        keys.discard("at")
+    for key in sorted(keys - set(FREE_KEYS)):
         if key not in copy:
             found.append(f"{key}: missing, locked row has {locked[key]!r}")
         elif key not in locked:
@@ -92,6 +125,8 @@ def differences(copy, locked, corners):
 def own_conditions(row, locked):
     """True for a row that sets a temperature or supply which no locked row of its figure sets."""
     conditions = row.get("at", {})
+    if not isinstance(conditions, dict):
+        return False
     peers = [other.get("at", {}) for other in locked.values() if other.get("figure") == row.get("figure")]
     return any(key in conditions and all(peer.get(key) != conditions[key] for peer in peers)
                for key in ("temp", "vdd"))
@@ -124,16 +159,29 @@ def compare(config_path, root=None):
             comparison.differences += differences(copy, row, corners)
         comparisons.append(comparison)
 
-    # A fault may stand on a copy, never on a row of its own conditions.
+    # A fault may stand on a copy, never on a one-corner row of its own
+    # figure or conditions, which a changed figure would otherwise hide.
+    one_corner = [row for row in config.get("spec", []) if "corners" in row]
     for fault in config.get("fault", []):
         target = str(fault.get("fails", "")).removeprefix("spec:")
-        for row in candidates:
+        for row in one_corner:
             if row["name"] == target and row not in copies:
                 comparison = Comparison(row, None, target)
-                comparison.differences.append(f"fault {fault.get('name')} fails it, but it sets conditions "
-                                              "of its own and copies no locked row")
+                comparison.differences.append(f"fault {fault.get('name')} fails it, but it sets a figure or "
+                                              "conditions of its own and copies no locked row")
                 comparisons.append(comparison)
     return comparisons
+
+
+def conditions(comparison):
+    """The copy's corners and the conditions it cuts from its locked row."""
+    found = list(comparison.copy.get("corners", []))
+    copy_at = comparison.copy.get("at")
+    locked_at = (comparison.locked or {}).get("at")
+    if isinstance(copy_at, dict) and isinstance(locked_at, dict):
+        found += [f"{key} = {copy_at[key]}" for key in copy_at
+                  if key in locked_at and copy_at[key] != locked_at[key]]
+    return found
 
 
 def main(arguments=None):
@@ -150,8 +198,7 @@ def main(arguments=None):
 
     failed = 0
     for comparison in comparisons:
-        corners = ", ".join(comparison.copy.get("corners", []))
-        print(f"{comparison.copy['name']} against {comparison.locked_name} at {corners}")
+        print(f"{comparison.copy['name']} against {comparison.locked_name} at {', '.join(conditions(comparison))}")
         for difference in comparison.differences:
             print(f"  {difference}")
         failed += bool(comparison.differences)

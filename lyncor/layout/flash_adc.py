@@ -8,6 +8,7 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import router  # noqa: E402
+from moscap import tap_cap_pins  # noqa: E402
 from primitives import DIGIBND, METAL1, METAL2, METAL3, METAL4, METAL5, TEXT_PURPOSE, THICKGATEOX, TOPMETAL1, box, label, \
     load_sizes, new_cell, snap, write_flat  # noqa: E402
 from rings import double_ring, grown, sized_pplus  # noqa: E402
@@ -26,11 +27,9 @@ SLICE_VDDD = (-7.695, 14.43, 15.37)
 
 # cell pins, in each cell's own frame
 LADDER_PIN_X = 2.5
-CAP_TAP_Y = {"tap_cap": 16.34, "tap_cap_1": 16.69, "tap_cap_2": 16.34}
 CAP_TAP_LEFT = 1.03
 CAP_VSSA = (0.62, 0.62, 1.12)
-# the VSSA rail of the smallest capacitor cell, tap_cap, ends here
-CAP_RAIL_RIGHT = 32.66
+CAP_STRIP_LENGTH = 2.66
 CUT_PITCH = 0.41
 CLOCK_CLK = (2.86, 2.8)
 CLOCK_SLICE_CLK_Y = 2.8
@@ -90,21 +89,29 @@ def strap(top, layer, x, y0, y1, width=STRAP_WIDTH):
     return router.run(top, layer, x, y0, x, y1, width)
 
 
+def cap_pins():
+    """TAP strap height and VSSA rail end of each tap capacitor cell, from its sizes."""
+    sizes = load_sizes(DESIGN / "tap_cap.toml")
+    return {kind: tap_cap_pins(size["area"], size["l"], size["max_finger_width"]) for kind, size in sizes.items()}
+
+
 def analog_half(layout, top, cells):
     """Reservoir, ladder and tap capacitors, with the VIN bus, inside the double ring."""
     place(top, cells["vin_reservoir"], RESERVOIR_X, 0.0)
     place(top, cells["ladder"], LADDER_X, 0.0)
+    pins = cap_pins()
     for k in range(1, TAPS + 1):
         kind = f"tap_cap_{k}" if k <= 2 else "tap_cap"
+        tap_y, rail_right = pins[kind]
         y = k * TAP_PITCH
-        place(top, cells[kind], CAP_X, y - CAP_TAP_Y[kind])
+        place(top, cells[kind], CAP_X, y - tap_y)
 
         # join the ladder tap to its capacitor on Metal1
         box(top, METAL1, LADDER_X + 4.5, y - 0.13, CAP_X + CAP_TAP_LEFT + 0.5, y + 0.13)
 
         # carry each capacitor's VSSA strip to the ring
-        bottom = y - CAP_TAP_Y[kind] + CAP_VSSA[1]
-        box(top, METAL1, CAP_X + 30.0, bottom, ANALOG_HOLE.right + 0.25, bottom + CAP_VSSA[2] - CAP_VSSA[1])
+        bottom = y - tap_y + CAP_VSSA[1]
+        box(top, METAL1, CAP_X + rail_right - CAP_STRIP_LENGTH, bottom, ANALOG_HOLE.right + 0.25, bottom + CAP_VSSA[2] - CAP_VSSA[1])
 
     # VIN bus on TopMetal1, fed from the reservoir's top plate
     strap(top, TOPMETAL1, VIN_BUS_X, TAP_PITCH - 2.0, TAPS * TAP_PITCH + 2.0, BUS_WIDTH)
@@ -115,7 +122,7 @@ def analog_half(layout, top, cells):
     box(top, METAL5, ANALOG_HOLE.left - 0.25, 0.0, RESERVOIR_X, RESERVOIR_TOP)
     for y in (20.0, 140.0, 260.0):
         router.stack(top, ANALOG_HOLE.left - 0.25, y, METAL1, METAL5)
-    reservoir_return(top)
+    reservoir_return(top, pins)
 
     # reference and input pins, carried out over the rings
     outside = ANALOG_HOLE.top + 12.0
@@ -134,7 +141,7 @@ def analog_half(layout, top, cells):
     return double_ring(top, ANALOG_HOLE, sizes, "VSSA", "VDDA"), sizes
 
 
-def reservoir_return(top):
+def reservoir_return(top, pins):
     """Join the reservoir's bottom plate to every tap capacitor's VSSA rail.
 
     The comparators' kick leaves VIN through the reservoir and each tap
@@ -146,12 +153,13 @@ def reservoir_return(top):
     beneath it. The straps stay below the 30 um of Metal5 that the kit
     allows without a slit (Slt.c.M5).
     """
-    span = CAP_RAIL_RIGHT - CAP_VSSA[0] - 2 * (router.CUT_ENCLOSURE + 0.05)
-    columns = int((span + CUT_PITCH - 0.19) / CUT_PITCH)
     for k in range(1, TAPS + 1):
         kind = f"tap_cap_{k}" if k <= 2 else "tap_cap"
-        rail_y = k * TAP_PITCH - CAP_TAP_Y[kind] + (CAP_VSSA[1] + CAP_VSSA[2]) / 2
-        centre = CAP_X + (CAP_VSSA[0] + CAP_RAIL_RIGHT) / 2
+        tap_y, rail_right = pins[kind]
+        span = rail_right - CAP_VSSA[0] - 2 * (router.CUT_ENCLOSURE + 0.05)
+        columns = int((span + CUT_PITCH - 0.19) / CUT_PITCH)
+        rail_y = k * TAP_PITCH - tap_y + (CAP_VSSA[1] + CAP_VSSA[2]) / 2
+        centre = CAP_X + (CAP_VSSA[0] + rail_right) / 2
         router.stack(top, centre, rail_y, METAL1, METAL5, columns=columns)
         box(top, METAL5, RESERVOIR_X + RETURN_OVERLAP, rail_y - 1.0, RETURN_RIGHT, rail_y - 1.0 + RETURN_STRAP)
 

@@ -71,6 +71,13 @@ def finger_plan(area, l, max_finger_width):
     return fingers, w
 
 
+def tap_cap_pins(area, l, max_finger_width):
+    """Centre height of the gate strap and right end of the ptap rail of a one-row fill."""
+    fingers, w = finger_plan(area, l, max_finger_width)
+    row_y = THICKGATEOX_MARGIN + PTAP_LENGTH + PTAP_TO_ACTIV
+    return round(snap(row_y + w + (STRAP_START + STRAP_END) / 2), 3), round(snap(THICKGATEOX_MARGIN + activ_width(fingers, l)), 3)
+
+
 def activ_width(fingers, l):
     return STRIP_SIZE + fingers * (l + FINGER_OVERHEAD)
 

@@ -18,8 +18,9 @@ TOGGLE_EDGES = 6
 PARKED_EDGES = 3
 PERIOD = 100e-9
 
-# gate area per pF at the least corner, from the C-V study of the tap_cap finger (14.8 / 1 um, 1 MHz)
-AREA_PER_PF = {"tap_cap_1": 256.4, "tap_cap_2": 229.7, "tap_cap": 221.4}
+# gate area per pF at the least corner, from the C-V study of each cell's finger (14.8 um wide,
+# 2.1 um long for taps 1 and 2 and 4.2 um for the others, 1 MHz)
+AREA_PER_PF = {"tap_cap_1": 266.9, "tap_cap_2": 244.7, "tap_cap": 244.7}
 CMIM_DENSITY = 1.5e-3
 CMIM_UNITS = 4
 

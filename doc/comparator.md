@@ -266,34 +266,40 @@ ground, which is fastest at 125 °C.
 The fault half_width_input_offset (tests/faults/half_width_input_offset.patch)
 draws the four VIN-side input fingers at 2 µm instead of 4 µm, in both the
 netlist and the layout. signoff plants it in a copy and requires the own row
-offset_3sigma_tt to fail there. That row is the locked row offset_3sigma with
-its corners cut to tt, so a miss of the copy is a miss of the locked row, and
-the fault costs 120 runs instead of 360. In the clean run the copy takes its
-figures from the locked row's tt runs, so the offset bench still runs 120
-times at each corner. tests/test_own_copies.py compares every such copy with
-its locked row, through lyncor/checks/own_copies.py, and fails on any
-difference other than the name, corners, reason and about. You can run the
-same comparison with `python3 -m lyncor.checks.own_copies
-signoff/flash_adc.toml`.
+offset_3sigma_tt to fail there. That row is the locked row offset_3sigma cut
+to tt and to the common mode of 1.65 V, so a miss of the copy is a miss of
+the locked row, and the fault costs 40 runs instead of the 120 of all three
+common modes at tt. The clean run keeps the locked row's 120 runs at each
+corner. tests/test_own_copies.py compares every such copy with its locked
+row, through lyncor/checks/own_copies.py. A copy may change its name,
+corners, reason and about, and it may keep one value of one `at` list of
+the locked row (vcm = 1.65 out of 0.775, 1.65 and 2.525 V). Any other
+difference fails. You can run the same comparison with
+`python3 -m lyncor.checks.own_copies signoff/flash_adc.toml`.
 
 In the CI run of bb07af1 the fault was caught at tt, where signoff read
-mean + 3 sigma up to 52.6 mV at 1.65 V. The figures at each common mode come
-from a probe that applied the patch to a clone of bb07af1, rebuilt the
-layouts and ran `signoff sim signoff/flash_adc.toml offset --corner tt`
-(40 samples). The shift is taken against the clean run above.
+mean + 3 sigma up to 52.6 mV at 1.65 V. That run still held the copy at all
+three common modes. The figures at each common mode come from a probe that
+applied the patch to a clone of bb07af1, rebuilt the layouts and ran
+`signoff sim signoff/flash_adc.toml offset --corner tt` (40 samples). The
+shift is taken against the clean run above.
 
-| vcm (V) | Mean shift (mV) | Mean ± 3 sigma with the fault (mV) |
-|---|---|---|
-| 0.775 | +22.3 | 13.8 to 30.8 |
-| 1.65 | +50.0 | 34.5 to 52.6 |
-| 2.525 | +49.2 | 27.7 to 49.6 |
+| vcm (V) | Mean shift (mV) | Mean ± 3 sigma with the fault (mV) | Past the ±36 mV limit (mV) |
+|---|---|---|---|
+| 0.775 | +22.3 | 13.8 to 30.8 | none |
+| 1.65 | +50.0 | 34.5 to 52.6 | 16.6 |
+| 2.525 | +49.2 | 27.7 to 49.6 | 13.6 |
+
+The copy is cut to 1.65 V because the fault leaves its widest margin there.
+At 0.775 V the fault stays within the limit and would not be caught. The
+catch at 1.65 V alone rests on this probe until the CI run of the cut copy
+shows it.
 
 With the 2 µm tail the shifts were +26.9 mV, +74.7 mV and +78.2 mV (run of
 `nice -n 5 signoff run signoff/flash_adc.toml` on commit d99297c). The
 weaker tail lowers the input pair's overdrive, and a halved device then
-shifts the threshold by less, so the catch now rests on 1.65 V and 2.525 V
-with 16.6 mV and 13.6 mV beyond the limit. The bottom tap alone would no
-longer catch the fault.
+shifts the threshold by less, so the catch now rests on 1.65 V and 2.525 V.
+The bottom tap alone would no longer catch the fault.
 
 ## Corner crossings
 
