@@ -9,9 +9,9 @@ top keeps two grounds (VSSA and VSSD) on one substrate.
 | Cell | Ports | Contents | Size (µm) | Extraction |
 |---|---|---|---|---|
 | ladder | VREFN TAP1 … TAP15 VREFP VSSA | 16 rppd segments and 2 dummies, ptap rail | 6.63 × 316.68 | "c" |
-| tap_cap | TAP VSSA | 23 sg13_hv_nmos gate fingers, taps 3 to 15 | 33.28 × 16.63 | "rc" |
-| tap_cap_1 | TAP VSSA | 26 fingers, tap 1 | 37.42 × 16.98 | "rc" |
-| tap_cap_2 | TAP VSSA | 24 fingers, tap 2 | 34.66 × 16.54 | "rc" |
+| tap_cap | TAP VSSA | 6 sg13_hv_nmos gate fingers of 4.2 µm, taps 3 to 15 | 29.02 × 16.76 | "rc" |
+| tap_cap_1 | TAP VSSA | 13 fingers of 2.1 µm, tap 1 | 33.78 × 16.86 | "rc" |
+| tap_cap_2 | TAP VSSA | 12 fingers of 2.1 µm, tap 2 | 31.30 × 16.76 | "rc" |
 | vin_reservoir | VIN VSSA | 4 cap_cmim of 70.7 × 70.7 µm | 143.80 × 143.80 | "c" |
 | ring_pplus | VSSA RES | p+ ring around one rppd | 21.06 × 21.06 | "c" |
 | ring_nwell | VDDA PLUS MINUS | n-well ring around one cap_cmim | 23.24 × 23.24 | "c" |
@@ -66,31 +66,74 @@ ladder with one segment 20 % longer or shorter with its hand calculation.
 Each tap has an sg13_hv_nmos gate capacitor to VSSA, drawn by the MOS-cap
 filler (lyncor/layout/moscap.py). The gates are joined by a poly bar and a
 Metal1 strap (TAP) along the top, and every source and drain strip runs down
-to a ptap rail (VSSA) along the bottom. Fingers are 14.8 µm wide, the widest
-that keeps the cell within 17 µm of height, and 1 µm long. The short channel
-charges in about 0.05 ns even 50 mV above threshold at ss_cold, which the
-kit's quasi-static model does not show.
+to a ptap rail (VSSA) along the bottom. Fingers are up to 14.8 µm wide, the
+widest that keeps the cell within 17 µm of height. Taps 3 to 15 (tap_cap)
+use 6 fingers of 14.57 µm by 4.2 µm. Taps 1 and 2 (tap_cap_1 and tap_cap_2),
+which sit near threshold at ss_cold, use 13 and 12 fingers of about 14.6 µm
+by 2.1 µm.
+
+Every finger is one device of the extracted top, and each device costs a
+model evaluation at every time step of the ADC benches. The first drawing
+used 1 µm channels, 349 fingers in all (23 to 26 a tap), a quarter of the
+top's 1,348 MOS. The long channels bring that to 103 fingers and the top to
+1,102 MOS. The power bench at tt with trtol = 1 took CPU_OLD CPU-s on the
+old top and CPU_NEW CPU-s on the new one (17 conversions, both decks run
+side by side on one core of the loaded machine, 2026-12-24), CONV_OLD and
+CONV_NEW CPU-s a conversion, RATIO_TEXT.
+
+### Sizing
 
 The lowest taps sit near threshold at ss_cold, so each cell is sized from the
 least capacitance that the C-V curve gives at its own tap over the three
-corners. `python3 -m lyncor.studies.moscap_cv --w 14.8 --l 1 --target
-1.5e-12` sweeps one finger at 1 MHz and gave, in fF/µm² of gate area:
+corners. `python3 -m lyncor.studies.moscap_cv --w 14.8 --l 4.2 --target
+1.5e-12` (and `--l 2.1`) sweeps one finger at 1 MHz and gave, in fF/µm² of
+gate area:
 
-| Gate (V) | tt | ff_hot | ss_cold |
-|---|---|---|---|
-| 0.65 | 3.542 | 4.206 | 2.273 |
-| 0.775 (tap 1) | 4.259 | 4.514 | 3.900 |
-| 0.9 (tap 2) | 4.521 | 4.682 | 4.354 |
-| 1.025 (tap 3) | 4.652 | 4.787 | 4.517 |
-| 1.65 (tap 8) | 4.879 | 5.018 | 4.739 |
-| 2.525 (tap 15) | 4.968 | 5.125 | 4.815 |
+| Gate (V) | 2.1 µm tt | ff_hot | ss_cold | 4.2 µm tt | ff_hot | ss_cold |
+|---|---|---|---|---|---|---|
+| 0.65 | 3.504 | 4.007 | 2.451 | 3.469 | 3.911 | 2.559 |
+| 0.775 (tap 1) | 4.030 | 4.253 | 3.747 | 3.921 | 4.131 | 3.664 |
+| 0.9 (tap 2) | 4.241 | 4.394 | 4.086 | 4.111 | 4.260 | 3.961 |
+| 1.025 (tap 3) | 4.353 | 4.485 | 4.223 | 4.214 | 4.345 | 4.086 |
+| 1.65 (tap 8) | 4.557 | 4.692 | 4.423 | 4.409 | 4.541 | 4.277 |
+| 2.525 (tap 15) | 4.642 | 4.792 | 4.495 | 4.491 | 4.638 | 4.347 |
 
-Above about 1 V the curve lies within 4 % of the oxide's 4.65 fF/µm² (toxo =
-7.43 nm in the model card), which tests/test_moscap_cv.py checks at 3.3 V. For
-1.5 pF at every corner this gives 384.6 µm² for tap 1 (tap_cap_1), 344.5 µm²
-for tap 2 (tap_cap_2) and 332.1 µm² for taps 3 to 15 (tap_cap, sized at
-tap 3, the lowest of them). At tt and ff_hot every tap holds more than
-1.5 pF, up to 1.70 pF at tap 15 at ff_hot.
+The longer channel reads about 6 % less per µm² than the 1 µm finger of the
+first drawing (4.517 fF/µm² at tap 3 and ss_cold), because the overlap and
+fringe capacitance of the gate edges is a smaller share of a long gate. For
+1.5 pF at every corner this gives 400.4 µm² for tap 1, 367.1 µm² for tap 2
+and 367.1 µm² for taps 3 to 15 (sized at tap 3, the lowest of them), against
+384.6, 344.5 and 332.1 µm² before. At tt and ff_hot every tap holds more than
+1.5 pF, up to 1.70 pF at tap 15 at ff_hot. The cells are narrower than before
+(29.02, 33.78 and 31.30 µm), because fewer fingers need fewer source and
+drain strips. The top reads each cell's strap height and rail length from
+the same sizes file, through moscap.tap_cap_pins.
+
+### Charging of the channel
+
+A long channel charges more slowly, and the kit's quasi-static PSP model,
+used by every bench, does not show it. `python3 -m lyncor.studies.moscap_nqs`
+sweeps one finger of each cell at its lowest tap with the kit's
+non-quasi-static model (rfmode = 1) and converts the frequency at which the
+capacitance falls to 90 % of its 1 MHz value into the time constant of a
+single RC. tests/test_moscap_nqs.py checks that conversion against a series
+RC of 0.2 ns.
+
+| Cell | Finger (µm) | Gate (V) | tt (ns) | ff_hot (ns) | ss_cold (ns) | 1 µm finger, ss_cold (ns) |
+|---|---|---|---|---|---|---|
+| tap_cap | 14.57 / 4.2 | 1.025 | 0.114 | 0.120 | 0.123 | 0.009 |
+| tap_cap_1 | 14.67 / 2.1 | 0.775 | 0.064 | 0.051 | 0.101 | 0.024 |
+| tap_cap_2 | 14.57 / 2.1 | 0.9 | 0.041 | 0.039 | 0.050 | 0.013 |
+
+The hand estimate L² / (12 µ Vov) with µ = 300 cm²/Vs gives 0.16 ns for
+4.2 µm at 0.3 V above threshold (tap 3, ss_cold) and 0.15 ns for 2.1 µm at
+80 mV (tap 1, ss_cold), against 0.123 and 0.101 ns simulated. The slowest
+channel charges within about 0.12 ns, so about three time constants pass
+within the 0.5 ns kick itself and the channel has settled long before the
+comparator decides, several nanoseconds after the edge (doc/adc_top.md). The
+gate poly of a long finger is also wide, so the six 4.2 µm fingers of tap_cap
+hold about the same poly squares (W / 3L over six fingers, 0.19) as the 23
+fingers of 1 µm did (0.21).
 
 ## VIN reservoir
 
