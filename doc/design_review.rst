@@ -292,8 +292,10 @@ Serious findings
        have run clean with the larger value. A CI bench on "c" takes a
        larger trtol only where the stop count in doc/adc_top.md (section
        Stops of the conversion benches) shows no stop.
-     - Being handled by the current work item, Room in CI (issue 21), in
-       signoff/flash_adc.toml and the stop count of doc/adc_top.md.
+     - The [vars] entry trtol of signoff/flash_adc.toml, and
+       ``make VIEW=rc`` and ``make MC=full``, which pass ``-D trtol=1``.
+       The stop count of doc/adc_top.md (Stops of the conversion benches)
+       found stops with trtol = 3 and 7 on "c", so every bench keeps 1.
    * - R26
      - A conversion slower than one period only at ss_cold's 3.0 V. The
        power bench ran at 3.3 V at every corner for idd, so its code check

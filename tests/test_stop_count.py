@@ -1,4 +1,6 @@
 """Stop count study"""
+import json
+
 import pytest
 
 from lyncor.analysis import ramp
@@ -58,3 +60,33 @@ def test_missing_netlist_fails(tmp_path, capsys):
                               "--spiceinit", str(tmp_path), "--trtol", "3", "--out", str(tmp_path / "out")])
     print(capsys.readouterr().err)
     assert status != 0
+
+
+def write_segment(out, trtol, index, codes, stopped=False):
+    folder = out / "tt" / f"trtol_{trtol:g}" / f"segment_{index}"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps({"stopped": stopped}))
+    lines = ["conversion source vin code"] + [f"{n} 1.0 1.0 {code}" for n, code in enumerate([0] + codes)]
+    (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_changes_count_only_segments_that_ran_through(tmp_path, order):
+    pieces = [(0.70, 0.70 + 0.125 * 3 / 4, 4), (0.90, 0.90 + 0.125 * 3 / 4, 4)]
+    first, second = (3, 1)[::order]
+    write_segment(tmp_path, first, 0, [1, 2, 3])
+    write_segment(tmp_path, second, 0, [1, 2, 4])
+    write_segment(tmp_path, first, 1, [5, 5, 5])
+    write_segment(tmp_path, second, 1, [6, 6, 6], stopped=True)
+    compared, changed = stop_count.code_changes(tmp_path, "tt", 3, 1, pieces)
+    print(f"{changed} of {compared} samples changed")
+    assert (compared, changed) == (3, 1)
+
+
+def test_code_changes_need_the_code_file(tmp_path):
+    pieces = [(0.70, 0.70 + 0.125 * 3 / 4, 4)]
+    write_segment(tmp_path, 3, 0, [1, 2, 3])
+    write_segment(tmp_path, 1, 0, [1, 2, 3])
+    (tmp_path / "tt" / "trtol_1" / "segment_0" / "codes.txt").unlink()
+    with pytest.raises(ramp.RampError):
+        stop_count.code_changes(tmp_path, "tt", 3, 1, pieces)

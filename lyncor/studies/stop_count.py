@@ -83,6 +83,21 @@ def job(out, corner, header, netlist, spiceinit, trtol, segment, index):
     return result
 
 
+def code_changes(out, corner, trtol, reference, pieces):
+    """Samples of the segments that ran through at both trtol values, and how many of them read another code."""
+    compared = changed = 0
+    for index, (low, high, per_code) in enumerate(pieces):
+        folders = [out / corner / f"trtol_{value:g}" / f"segment_{index}" for value in (trtol, reference)]
+        records = [json.loads((folder / "result.json").read_text()) for folder in folders]
+        if any(record["stopped"] for record in records):
+            continue
+        count = ramp.samples(per_code, low, high)
+        rows = [ramp.read_codes(folder / ramp.CODE_FILE, count)[1:] for folder in folders]
+        compared += len(rows[0])
+        changed += sum(a[3] != b[3] for a, b in zip(*rows))
+    return compared, changed
+
+
 def table(results):
     """Markdown rows: edges crossed, stops and CPU seconds a conversion, by corner and trtol."""
     keys = sorted({(result["corner"], result["trtol"]) for result in results})
@@ -109,6 +124,7 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=2.775)
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, default=Path("build/stop_count"))
+    parser.add_argument("--compare", type=float, help="trtol whose codes the others are compared with")
     args = parser.parse_args(argv)
 
     try:
@@ -133,6 +149,19 @@ def main(argv=None):
         print(f"stop_count: {error}", file=sys.stderr)
         return 1
     print(table(results))
+
+    # compare codes sample by sample
+    if args.compare is not None:
+        try:
+            for corner in headers:
+                for trtol in args.trtol:
+                    if trtol != args.compare:
+                        compared, changed = code_changes(args.out.resolve(), corner, trtol, args.compare, pieces)
+                        print(f"{corner}: trtol {trtol:g} against {args.compare:g}, {changed} of {compared} "
+                              "samples read another code")
+        except (OSError, ValueError, ramp.RampError) as error:
+            print(f"stop_count: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -96,8 +96,14 @@ the tap capacitors' VSSA terminals) and the decision bench (own rows
 vin_error, at most 0.25 LSB, and code_errors, at most 0). return_path,
 decision and ramp are command benches (lyncor/analysis/return_path.py,
 decision.py and ramp.py) that write and run their own decks. power and
-kickback are plain decks in benches/, and kickback has the post script
-lyncor/analysis/kickback_bench.py. doc/adc_top.md describes them all, with
+kickback are the decks benches/power.sp and benches/kickback.sp, run as
+command benches by lyncor/analysis/deck_bench.py, because signoff writes no
+[vars] entry into a plain deck. kickback's figures come from
+lyncor/analysis/kickback_bench.py. The ramp, power and kickback benches take
+ngspice's trtol from the [vars] entry trtol, which stays 1 on both views,
+because trtol = 3 and 7 stopped with "timestep too small" in the count of
+doc/adc_top.md (Stops of the conversion benches). The decision bench keeps
+trtol = 1 in its own deck. doc/adc_top.md describes them all, with
 the figures of each run and the plots of the tt ramp, which
 `python3 -m lyncor.analysis.ramp_plot` draws from a ramp run's codes.txt.
 
@@ -109,9 +115,11 @@ item of the tool in signoff/pending). gate_row holds every gate cell as drawn
 and mirrored, abutting in one row, so that drc sees each cell edge against a
 neighbour. backend and clock_buffer lie under the 16/0 box too.
 
-offset_3sigma_tt is an own copy of the locked row offset_3sigma at tt only,
-for the fault half_width_input_offset, and dnl_tt is the locked dnl at tt
-only, for the ADC's faults that the next issue adds. `python3 -m lyncor.checks.own_copies
+offset_3sigma_tt is an own copy of the locked row offset_3sigma at tt and
+vcm = 1.65 V only, for the fault half_width_input_offset, which then reruns
+40 slice runs in place of 120 (doc/comparator.md gives the fault's margin at
+each common mode). dnl_tt is the locked dnl at tt only, for the ADC's faults
+that the next issue adds. `python3 -m lyncor.checks.own_copies
 signoff/flash_adc.toml` compares every such copy with its locked row, and
 tests/test_own_copies.py runs it in `make test`. offset_sigma_hot_low and
 offset_3sigma_hot_low are own rows of another kind. They hold the slice's
@@ -135,6 +143,11 @@ by `make`, for lyncor/studies/slice_kick.py (doc/adc_top.md, Slice bench
 against the top). lyncor/studies/stop_shuffle.py reruns a decision bench's
 run folder on netlists shuffled by fixed seeds, to test a cure for the
 bench's "timestep too small" stops (doc/adc_top.md, decision bench, Stops).
+lyncor/studies/stop_count.py runs the ramp deck in segments at each corner
+and trtol and counts the edges and stops (doc/adc_top.md, Stops of the
+conversion benches). lyncor/studies/moscap_cv.py and moscap_nqs.py give the
+tap capacitors' C-V curve and the charging time of their channels
+(doc/analog_half.md, Tap capacitors).
 
 signoff/pending lists every row that is not met yet and every part that is
 not built yet (rows starting with unbuilt:). A row is dropped once its item

@@ -394,6 +394,47 @@ decision bench does. The ramp and power benches keep the 2 ns step, and no
 run of them has stopped so far. A later stop is to be cured in the bench and
 recorded here with the run that showed it.
 
+### trtol of the ramp, power and kickback benches
+
+trtol is the [vars] entry trtol of signoff/flash_adc.toml. ramp.py and
+lyncor/analysis/deck_bench.py, which runs benches/power.sp and
+benches/kickback.sp as command benches, write it over the deck's
+`.options trtol=1` line, and a run whose log shows "timestep too small"
+fails even where ngspice exits with 0. The decision bench keeps trtol = 1 in
+its own deck. `make VIEW=rc` and `make MC=full` pass `-D trtol=1`.
+
+`python3 -m lyncor.studies.stop_count` counted the stops on the "c" netlist
+of bdd056b (1,102 MOS) with the 2 ns step limit. It runs the ramp deck in
+eight segments a corner and trtol, 56 samples a code over 0.525 V to
+2.775 V, 127 rising edges a segment with its uncounted first conversion, so
+1,016 edges a corner. Six segments ran at a time on six cores while a CI run
+used the other two (2026-12-24). A stop ends its segment, so a corner with a
+stop crossed fewer edges.
+
+| Corner | trtol | Edges crossed | Stops | CPU-s an edge |
+|---|---|---|---|---|
+COUNT_ROWS
+
+Both larger values stopped, so trtol stays 1 for every bench. The stops
+were "timestep too small" with VIN named as the node in trouble:
+
+| Corner | trtol | Segment | Stop | VIN at the edge |
+|---|---|---|---|---|
+| tt | 7 | 0.525 V to 0.806 V | 8.1 ns after edge 115 | 0.781 V, 6 mV above tap 1 |
+| tt | 7 | 1.369 V to 1.650 V | on edge 48 | 1.475 V |
+| ff_hot | 7 | 1.650 V to 1.931 V | on edge 54 | 1.769 V, 6 mV below tap 9 |
+| ss_cold | 3 | 0.806 V to 1.088 V | 9.9 ns after edge 1 | 0.807 V, 32 mV above tap 1 |
+| ss_cold | 3 | 0.525 V to 0.806 V | 12.7 ns after edge 68 | 0.676 V |
+
+The stops do not fall with trtol in order (trtol = 7 ran clean at ss_cold,
+where 3 stopped twice), which matches the step-history dependence seen in
+the first timing (First timing, Convergence). trtol = 3 took CPU_RATIO_TEXT
+A rerun of the first ss_cold stop with trtol = 3 and a 1 ns step limit ran
+past it, as did trtol = 2 with the 2 ns limit, but neither has been counted
+over 1,000 edges, so neither is used.
+
+CODE_TEXT
+
 ## The reservoir's return
 
 At each rising edge the fifteen comparators draw the kick charge out of VIN,

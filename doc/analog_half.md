@@ -76,10 +76,11 @@ Every finger is one device of the extracted top, and each device costs a
 model evaluation at every time step of the ADC benches. The first drawing
 used 1 µm channels, 349 fingers in all (23 to 26 a tap), a quarter of the
 top's 1,348 MOS. The long channels bring that to 103 fingers and the top to
-1,102 MOS. The power bench at tt with trtol = 1 took CPU_OLD CPU-s on the
-old top and CPU_NEW CPU-s on the new one (17 conversions, both decks run
-side by side on one core of the loaded machine, 2026-12-24), CONV_OLD and
-CONV_NEW CPU-s a conversion, RATIO_TEXT.
+1,102 MOS. The power bench at tt with trtol = 1 took 130.4 CPU-s on the
+top of 98277d9 and 109.1 CPU-s on the new one, 7.7 and 6.4 CPU-s for each of
+its 17 conversions, 16 % less. Both ran the same deck with ngspice on one
+core, side by side while other simulations loaded the machine, and both read
+idd_ua = 177.94 µA.
 
 ### Sizing
 
