@@ -317,9 +317,9 @@ Serious findings
        8-core machine. An item that misses its cap records its best figure
        and each attempt in the README, and the next item starts by
        recovering the difference.
-     - Being handled by the current work item, Room in CI (issue 21). The
-       README's CPU-minute table is to record that item's measured figure
-       against the cap of 150. No figure has been measured yet.
+     - The README's CPU-minute table. The clean-clone CI run of 3510a70
+       after the Room in CI item took 103.7 CPU-minutes on 8 cores,
+       against its cap of 150.
 
 Minor findings
 --------------

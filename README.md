@@ -154,43 +154,66 @@ not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
 The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
-cbcbc0e on the 8-core machine (2026-12-24, empty HOME). CI took 40.0 minutes
-wall and 221.3 CPU-minutes in all, and signoff printed 32.4 minutes wall and
-215.0 CPU-minutes for flash_adc and 1.7 minutes wall and 2.2 CPU-minutes for
-primitives. For its first 16 minutes two study runs of the back-end bench
-shared the machine. The split is the sum, over each bench's run folders, of
-the time from the first file being written to the last, printed by
-`python3 -m lyncor.studies.run_minutes build/signoff/flash_adc-short/spec
---group "hot_low=offset/.*vdd_3.0"`. The fault half_width_input_offset,
-DRC, LVS, extraction and the rebuilds are the remainder of signoff's total.
+3510a70 on the 8-core machine with nothing else running (2026-12-24, empty
+HOME, `cores: 8`). CI took 18.8 minutes wall and 103.7 CPU-minutes in all,
+and signoff printed 14.7 minutes wall and 99.3 CPU-minutes for flash_adc and
+1.1 minutes wall and 1.5 CPU-minutes for primitives. The split is the sum,
+over each bench's run folders, of the time from the first file being written
+to the last, printed by `python3 -m lyncor.studies.run_minutes
+build/signoff/flash_adc-short/spec --group "hot_low=offset/.*vdd_3.0"`. The
+fault half_width_input_offset, DRC, LVS, extraction and the rebuilds are the
+remainder of signoff's total. The last column is the target of each line in
+the plan's CI budget.
 
-| Run | Runs | CPU-minutes | Budget (architecture, CI budget) |
+| Run | Runs | CPU-minutes | Target |
 |---|---|---|---|
-| slice offset rows, 3 corners × 3 common modes × 40 samples | 360 | 42.3 | 30 |
-| offset_sigma_hot_low and offset_3sigma_hot_low | 40 | 3.9 | not budgeted |
-| slice hold and hold_mc | 43 | 17.5 | 12 |
-| backend bench, 3 corners | 3 | 21.3 | 15 (with the gates and clock) |
-| gates and clock benches | 6 | 1.0 | part of the 15 above |
-| ladder_current and ladder_tap_error_mc | 43 | 0.2 | not budgeted |
-| ramp on "c", 3 corners and 2 samples | 5 | 57.9 | 42 |
-| power on "c", 3 corners and 2 samples | 5 | 22.4 | 12 |
-| kickback on "c", 3 corners | 3 | 9.7 | 4 |
-| decision and return_path on flash_adc_rc | 6 | 27.1 | 22 |
-| fault half_width_input_offset, DRC, LVS, extraction, rings, rebuilds | | 11.8 | 20 |
-| primitives | | 2.2 | 5 (with latches) |
-| package install, layouts, netlists and unit tests | | 4.1 | 5 |
-| whole CI | | 221.3 | 160 |
+| ramp on "c", 3 corners and 2 samples | 5 | 23.4 | 28 |
+| power on "c", 3 corners and 2 samples | 5 | 8.3 | 10 |
+| kickback on "c", 3 corners | 3 | 4.6 | 6 |
+| decision and return_path on flash_adc_rc | 6 | 14.8 | 20 |
+| slice offset rows and the hot, low-supply rows | 400 | 21.5 | 36 |
+| slice hold and hold_mc | 43 | 9.3 | 17 |
+| back end, gates, clock and ladder benches | 52 | 12.8 | 17 |
+| fault half_width_input_offset, DRC, LVS, extraction, rings, rebuilds | | 4.6 | 8 |
+| package install, layouts, netlists, unit tests and primitives | | 4.4 | 8 |
+| whole CI | | 103.7 | 150 |
 
-CI is over its 160 CPU-minutes by 61, and every simulated line is over its
-budget line. The same ramp at tt took 7.8 CPU-minutes alone on the idle
-machine (`signoff sim signoff/flash_adc.toml ramp --corner tt --samples 0
--j 1`) against 11.6 a run in CI, so eight runs in parallel cost about 1.5
-times as much as one, against the 1.27 that the budget assumes. The
-offset, hold and back-end lines also ran 20 % to 60 % above their figures
-in the CI run of 6950f4f. No cut has been made yet. A study of the back-end
-bench found no simulator setting that saves a third of its time (the rc
-netlist's supply meshes cost about 70 % of it in matrix factoring). A 2-core
-machine would need more than 60 minutes.
+CI is inside the 150 CPU-minutes that the plan sets after this work, and
+every line is inside its target. Three changes cut it, and no row, fault,
+corner or sample count was dropped:
+
+- The tap capacitors are drawn with 4.2 µm and 2.1 µm channels, 103 devices
+  in place of 349 (doc/analog_half.md, Tap capacitors). The power deck at
+  tt ran 16 % faster on the new top than on the top of 98277d9, side by
+  side on one core.
+- The fault half_width_input_offset names a copy of offset_3sigma at tt and
+  1.65 V, so it reruns 40 slice runs in place of 120.
+- trtol became the [vars] entry trtol. It stays 1, because trtol = 3 and 7
+  stopped with "timestep too small" in a count over about 1,000 edges a
+  corner (doc/adc_top.md, Stops of the conversion benches). That change
+  saves nothing in CI.
+
+The clean-clone run of 98277d9 took 183.8 CPU-minutes, and the fall to
+103.7 is larger than these changes explain. The benches that did not change
+took less time too (offset 19.2 CPU-minutes against 33.3, hold 9.3 against
+16.8, back end 12.1 against 16.6), so part of the difference lies in the
+load on the machine during the older run, which was not measured.
+
+Parallel runs cost more CPU time than one run alone, because they share the
+memory system. The tt ramp deck of this CI run (64 conversions on the "c"
+view), run with ngspice alone on the idle machine, took 298.7 CPU-seconds,
+and eight copies of it run together took 332.3 to 341.0, 335.3 on average,
+12 % more. So about 11 of CI's 103.7 CPU-minutes are contention, if the
+other benches share the machine as the ramp does. The note of cbcbc0e gave
+1.5 times for the same comparison, but that run's figure alone came from
+`signoff sim`, which also extracts the top.
+
+Pinned to 2 cores (`taskset -c 0,1`, clean clone of 01d938e, which differs
+from 3510a70 only in notes, studies and their tests, empty HOME) CI took
+60.6 minutes wall and 110.6 CPU-minutes, with 1.8 cores busy. The other six
+cores ran the stop count at the same time. That is just over the
+specification's 60 minutes, so signoff/pending keeps the row
+ci:two_core_minutes.
 
 ## Repository
 

@@ -238,11 +238,21 @@ must agree.
 | rc | tt | 0.236 | 0.236 | 9.42 | 3.72 | 0.089 | -0.188 | 0 | 3, 3, 3 |
 | rc | ff_hot | 0 | 0 | 7.85 | 4.00 | 0.100 | 0.062 | 0 | 3, 4, 2 |
 | rc | ss_cold | 0 | 0 | 13.60 | 3.86 | 0.078 | 0.062 | 0 | 3, 4, 2 |
+| "c", 3510a70 | tt | 0 | 0 | 9.25 | 3.66 | 0.089 | 0.063 | 0 | 3, 4, 2 |
+| "c", 3510a70 | tt, sample 1 | 0 | 0 | 9.14 | 3.66 | 0.089 | 0.063 | 0 | 3, 4, 2 |
+| "c", 3510a70 | tt, sample 2 | 0 | 0 | 8.96 | 3.64 | 0.089 | 0.063 | 0 | 3, 4, 2 |
+| "c", 3510a70 | ff_hot | 0 | 0 | 7.71 | 3.94 | 0.100 | 0.062 | 0 | 3, 4, 2 |
+| "c", 3510a70 | ss_cold | 0 | 0 | 13.39 | 3.81 | 0.078 | 0.062 | 0 | 3, 4, 2 |
 
 The "c" rows are from the clean-clone CI run of cbcbc0e, and the `signoff
 sim` runs of the same benches on the working tree before that commit gave
 the same figures. The rc rows are from `signoff sim signoff/flash_adc.toml
-ramp -D view=rc --samples 0 -j 3` on the same tree. Every code of codes 1 to
+ramp -D view=rc --samples 0 -j 3` on the same tree. The rows marked 3510a70
+are from the clean-clone CI run of that commit, with the long-channel tap
+capacitors (doc/analog_half.md). They differ from the cbcbc0e rows only in
+sample 1, whose code 14 now reads its four hits, and in t_valid of sample 2
+(8.96 ns against 9.43 ns), both within the histogram's step and the spread of
+the samples. Every code of codes 1 to
 13 read its four hits in every run. The one narrow code is code 14 at tt on
 rc and in Monte Carlo sample 1 on "c". There the sample with VIN at
 2.5282 V at its sampling edge, 3.2 mV above transition 15, reads 15, its
@@ -295,6 +305,11 @@ on VDDA shows that VDDA is counted.
 | rc | tt | 177.6 | 52.12 | 77.90 | 99.70 | -0.007 |
 | rc | ff_hot | 192.2 | 56.37 | 83.68 | 108.53 | -0.007 |
 | rc | ss_cold | 165.7 | 48.73 | 74.10 | 91.61 | -0.007 |
+| "c", 3510a70 | tt | 177.9 | 52.22 | 77.97 | 99.98 | -0.007 |
+| "c", 3510a70 | tt, sample 1 | 177.5 | 52.11 | 77.93 | 99.60 | -0.007 |
+| "c", 3510a70 | tt, sample 2 | 177.8 | 52.18 | 77.98 | 99.82 | -0.007 |
+| "c", 3510a70 | ff_hot | 192.6 | 56.49 | 83.75 | 108.90 | -0.007 |
+| "c", 3510a70 | ss_cold | 166.0 | 48.80 | 74.13 | 91.83 | -0.007 |
 
 The "c" rows are from the CI run of cbcbc0e and the rc rows from `signoff sim
 signoff/flash_adc.toml power kickback -D view=rc --samples 0 -j 3` on the
@@ -336,8 +351,11 @@ orders, damaged and missing files, a missing tap) and on the stand-in.
 | rc, 2 ns step | tt | 0.149 | 8 | +29.7 | -30.8 | +58.7 |
 | rc, 2 ns step | ff_hot | 0.155 | 8 | +32.9 | -34.5 | +62.1 |
 | rc, 0.5 ns step | ss_cold | 0.145 | 8 | +27.1 | -28.4 | |
+| "c", 3510a70 | tt | 0.149 | 8 | +28.3 | -29.6 | +56.5 |
+| "c", 3510a70 | ff_hot | 0.154 | 8 | +31.3 | -33.0 | +59.7 |
+| "c", 3510a70 | ss_cold | 0.145 | 8 | +25.9 | -27.3 | +53.2 |
 
-The "c" rows are from the CI run of cbcbc0e, with the 0.5 ns step. The rc
+The "c" rows are from the CI runs of cbcbc0e and 3510a70, with the 0.5 ns step. The rc
 rows at tt and ff_hot are from the `signoff sim` run above, with the 2 ns
 step, and the rc row at ss_cold is the rerun of that run's folder with a
 0.5 ns step (section Stops of the conversion benches). The stretch row
@@ -392,7 +410,9 @@ directly, one change at a time:
 The kickback bench now limits the step to 0.5 ns on both views, as the
 decision bench does. The ramp and power benches keep the 2 ns step, and no
 run of them has stopped so far. A later stop is to be cured in the bench and
-recorded here with the run that showed it.
+recorded here with the run that showed it. The clean-clone CI runs of
+01d938e (pinned to 2 cores) and 3510a70 (8 cores), with the long-channel tap
+capacitors, ran every ramp, power, kickback and decision run without a stop.
 
 ### trtol of the ramp, power and kickback benches
 
@@ -413,27 +433,42 @@ stop crossed fewer edges.
 
 | Corner | trtol | Edges crossed | Stops | CPU-s an edge |
 |---|---|---|---|---|
-COUNT_ROWS
+| tt | 1 | 1,016 | 0 | 4.48 |
+| tt | 3 | 1,016 | 0 | 3.47 |
+| tt | 7 | 924 | 2 | 2.57 |
+| ff_hot | 1 | 1,016 | 0 | 4.26 |
+| ff_hot | 3 | 1,016 | 0 | 3.25 |
+| ff_hot | 7 | 942 | 1 | 2.57 |
+| ss_cold | 1 | 1,016 | 0 | 4.52 |
+| ss_cold | 3 | 831 | 2 | 3.42 |
+| ss_cold | 7 | 1,016 | 0 | 2.75 |
 
 Both larger values stopped, so trtol stays 1 for every bench. The stops
 were "timestep too small" with VIN named as the node in trouble:
 
-| Corner | trtol | Segment | Stop | VIN at the edge |
+| Corner | trtol | Segment | Stop | Source at the edge |
 |---|---|---|---|---|
-| tt | 7 | 0.525 V to 0.806 V | 8.1 ns after edge 115 | 0.781 V, 6 mV above tap 1 |
-| tt | 7 | 1.369 V to 1.650 V | on edge 48 | 1.475 V |
-| ff_hot | 7 | 1.650 V to 1.931 V | on edge 54 | 1.769 V, 6 mV below tap 9 |
-| ss_cold | 3 | 0.806 V to 1.088 V | 9.9 ns after edge 1 | 0.807 V, 32 mV above tap 1 |
-| ss_cold | 3 | 0.525 V to 0.806 V | 12.7 ns after edge 68 | 0.676 V |
+| tt | 7 | 0.525 V to 0.806 V | 8.1 ns after edge 115 | 0.778 V, 3 mV above tap 1 |
+| tt | 7 | 1.369 V to 1.650 V | on edge 48, before its 50 % point | 1.473 V |
+| ff_hot | 7 | 1.650 V to 1.931 V | on edge 54, before its 50 % point | 1.767 V, 8 mV below tap 9 |
+| ss_cold | 3 | 0.806 V to 1.088 V | 9.9 ns after edge 1 | 0.805 V, 30 mV above tap 1 |
+| ss_cold | 3 | 0.525 V to 0.806 V | 12.7 ns after edge 68 | 0.673 V |
 
 The stops do not fall with trtol in order (trtol = 7 ran clean at ss_cold,
 where 3 stopped twice), which matches the step-history dependence seen in
-the first timing (First timing, Convergence). trtol = 3 took CPU_RATIO_TEXT
-A rerun of the first ss_cold stop with trtol = 3 and a 1 ns step limit ran
-past it, as did trtol = 2 with the 2 ns limit, but neither has been counted
-over 1,000 edges, so neither is used.
+the first timing (First timing, Convergence). trtol = 3 took about 24 %
+and trtol = 7 about 40 % less CPU time an edge than trtol = 1, which is what
+CI gives up. The segments with a stop were not rerun, so trtol = 7 crossed
+fewer than 1,000 edges at tt and ff_hot. A rerun of the first ss_cold stop
+with trtol = 3 and a 1 ns step limit ran past it, as did trtol = 2 with the
+2 ns limit, but neither has been counted over 1,000 edges, so neither is
+used.
 
-CODE_TEXT
+Where a segment ran through at both values, its codes were compared sample
+by sample with those of trtol = 1 (`--compare 1`). One sample in 756 to
+1,008 read another code with trtol = 3 at ff_hot and with trtol = 7 at tt
+and ff_hot, and none elsewhere, so the codes do not bar a larger trtol. The
+stops do.
 
 ## The reservoir's return
 
@@ -544,6 +579,9 @@ by hand.
 | with the straps | tt | -0.98 / +2.80 / -10.18 | -0.18 / +1.51 / -0.19 | 0.222 / 0.829 / 1.806 | 0.081 | 0 |
 | with the straps | ff_hot | -3.65 / +0.42 / -16.72 | -0.06 / +1.27 / -0.37 | 0.214 / 0.866 / 1.860 | 0.134 | 0 |
 | with the straps | ss_cold | +0.55 / +5.40 / -6.36 | -0.26 / +1.72 / -0.29 | 0.204 / 0.766 / 1.546 | 0.051 | 0 |
+| long-channel tap capacitors | tt | -1.24 / +1.95 / -11.11 | -0.17 / +1.69 / +0.06 | 0.220 / 0.828 / 1.806 | 0.089 | 0 |
+| long-channel tap capacitors | ff_hot | -3.98 / -0.65 / -17.66 | -0.08 / +1.44 / -0.11 | 0.220 / 0.865 / 1.861 | 0.141 | 0 |
+| long-channel tap capacitors | ss_cold | +0.30 / +4.61 / -9.34 | -0.25 / +1.84 / -0.11 | 0.202 / 0.764 / 1.546 | 0.075 | 0 |
 
 The first drawing's rows are from `signoff sim signoff/flash_adc.toml
 decision -j 3` on a copy of the tree with the layout of commit 80725a1 and
@@ -552,8 +590,15 @@ three runs in parallel on the 8-core machine, 10.7 minutes wall and 26.2
 CPU-minutes with the extraction). The rows with the straps are from the
 clean-clone `bash .ci/run` of commit 6950f4f, whose bench integrates with
 the trapezoidal rule, gmin = 1e-13 and a 0.5 ns step limit (section Stops;
-README.md gives the run's CPU-minutes). With the straps every row is met at every corner; the
-worst vin_error is 0.134 LSB at ff_hot, at tap 15, against 0.25.
+at the time). With the straps every row is met at every corner, and the
+worst vin_error is 0.134 LSB at ff_hot, at tap 15, against 0.25. The rows
+with the long-channel tap capacitors are from the clean-clone CI run of
+3510a70. Every row is still met. vin_error rose by 0.007 to 0.024 LSB, most
+at ss_cold, where tap 15 moved from -6.36 mV to -9.34 mV. The tap capacitors
+hold the same capacitance at their taps as before, within 0.5 %, so the
+change comes from the wiring of the new cells, which was not traced further.
+return_ohm is 0.154 Ω against 0.135 Ω, because the narrower cells' VSSA
+rails carry shorter rows of cuts.
 
 The code check has less room than its 25 mV suggest at transition 8: tap 8
 still sits about 16 mV above its ideal level at the edge, so the level 25 mV

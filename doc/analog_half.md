@@ -238,8 +238,11 @@ The offset bench (benches/offset.sp) models the two inputs of one slice after
 these sizes: 1.5 pF on the tap, and one fifteenth of the reservoir (2 pF)
 behind fifteen times the 1 kΩ source on VIN.
 
-These figures are schematic. The kickback bench on the extracted ADC top
-(row vin_error and the stretch row kickback) comes with the top.
+These figures are schematic, and they were made with the 1 µm tap
+capacitor fingers of the first drawing. kickback_study now sizes the taps
+with the 2.1 µm and 4.2 µm fingers and has not been rerun with them. On the
+extracted top, the decision bench holds the row vin_error and the kickback
+bench the stretch row kickback (doc/adc_top.md).
 
 ## Guard rings
 

@@ -291,9 +291,9 @@ shift is taken against the clean run above.
 | 2.525 | +49.2 | 27.7 to 49.6 | 13.6 |
 
 The copy is cut to 1.65 V because the fault leaves its widest margin there.
-At 0.775 V the fault stays within the limit and would not be caught. The
-catch at 1.65 V alone rests on this probe until the CI run of the cut copy
-shows it.
+At 0.775 V the fault stays within the limit and would not be caught. In the
+clean-clone CI run of 3510a70 the fault ran its 40 runs at tt and 1.65 V and
+failed the copy with mean ± 3 sigma of 34.5 to 52.6 mV, the probe's figures.
 
 With the 2 µm tail the shifts were +26.9 mV, +74.7 mV and +78.2 mV (run of
 `nice -n 5 signoff run signoff/flash_adc.toml` on commit d99297c). The
