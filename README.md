@@ -179,7 +179,12 @@ the plan's CI budget.
 | whole CI | | 103.7 | 150 |
 
 CI is inside the 150 CPU-minutes that the plan sets after this work, and
-every line is inside its target. Three changes cut it, and no row, fault,
+every line is inside its target. A second clean-clone run on the idle
+machine, of 9e076a2 (notes and signoff/pending changed after 3510a70), took
+22.1 minutes wall and 117.9 CPU-minutes, 14 % more for the same product.
+The ramp (26.7), decision (18.5), back-end (15.0) and offset (21.5) lines
+grew by 12 % to 25 %, while hold stayed at 9.2, so two runs of the same
+product on this machine can differ that much. Three changes cut it, and no row, fault,
 corner or sample count was dropped:
 
 - The tap capacitors are drawn with 4.2 µm and 2.1 µm channels, 103 devices
