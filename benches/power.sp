@@ -18,6 +18,10 @@
 .csparam conversions={conversions}
 .csparam supply={vdd}
 .csparam reference={vrefp}
+.csparam period={period}
+.csparam tsample={tsample}
+.csparam vrefn={vrefn}
+.csparam lsb={lsb}
 
 * The script that runs this deck writes the configuration's trtol over the
 * next line (doc/adc_top.md, Stops of the conversion benches).
@@ -44,7 +48,7 @@ CD2 d2 0 {cload}
 CD1 d1 0 {cload}
 CD0 d0 0 {cload}
 
-.save i(vdda) i(vddd) i(vrefp)
+.save i(vdda) i(vddd) i(vrefp) v(vin) v(d3) v(d2) v(d1) v(d0)
 
 .control
 set noaskquit
@@ -77,6 +81,61 @@ echo energy_pj = $&energy_pj
 echo vdda_ua = $&vdda_ua
 echo vddd_ua = $&vddd_ua
 echo vrefp_ua = $&vrefp_ua
+
+* check that VIN and the D bits were saved
+* A let of a wave that was not saved fails but does not stop the script, so
+* points keeps its 0 and the code figure is left out.
+let unsaved = 0
+foreach node vin d3 d2 d1 d0
+  let points = 0
+  let points = length(v($node))
+  if points < length(time)
+    echo power: v($node) is not in the saved waves
+    let unsaved = unsaved + 1
+  end
+end
+if unsaved > 0
+  quit
+end
+
+* Each counted conversion's code is read 1 ns before the next rising edge
+* and compared with the ideal code of VIN at its own rising edge, so that a
+* code still settling at the next edge counts as an error.
+let half = supply / 2
+let code_errors = 0
+let k = 0
+while k < conversions
+  * interpolate VIN at the conversion's rising edge
+  let moment = tsample + k * period
+  let before = mean(time lt moment) * length(time) - 1
+  let weight = (moment - time[before]) / (time[before + 1] - time[before])
+  let level = v(vin)[before] + weight * (v(vin)[before + 1] - v(vin)[before])
+  let ideal = floor((level - vrefn) / lsb)
+  if ideal < 0
+    let ideal = 0
+  end
+  if ideal > 15
+    let ideal = 15
+  end
+
+  * read D3 to D0 at the read point, D3 first
+  let moment = moment + period - 1n
+  let before = mean(time lt moment) * length(time) - 1
+  let weight = (moment - time[before]) / (time[before + 1] - time[before])
+  let code = 0
+  foreach bit d3 d2 d1 d0
+    let wave = v($bit)
+    let bit_level = wave[before] + weight * (wave[before + 1] - wave[before])
+    let code = 2 * code + (bit_level gt half)
+  end
+
+  if code ne ideal
+    echo power: conversion $&k vin $&level reads $&code ideal $&ideal
+    let code_errors = code_errors + 1
+  end
+  let k = k + 1
+end
+echo code_errors = $&code_errors
 quit
 .endc
 .end

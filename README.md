@@ -84,7 +84,10 @@ The top is signed off on two views of one layout. flash_adc is extracted with
 `parasitics = "$view"`, "c" by default, and its conversion benches run on it
 in CI: ramp (rows dnl, inl, t_valid and their Monte Carlo rows, the own copy
 dnl_tt, and the stretch rows offset_error, gain_error and monotonic), power
-(idd, idd_mc, energy) and kickback (stretch row kickback). A release runs
+(idd, idd_mc, energy, and the own row power_code_errors, which holds at
+zero the conversions whose code, read 1 ns before the next rising edge,
+differs from the ideal code of their VIN, at each corner's own supply) and
+kickback (stretch row kickback). A release runs
 them on "rc" with `-D view=rc` (`make VIEW=rc`). The ramp's samples a code
 and its ends are the [vars] per_code, ramp_low and ramp_high, 4 over 0.70 V
 to 2.60 V by default. The release corners take
@@ -118,8 +121,9 @@ neighbour. backend and clock_buffer lie under the 16/0 box too.
 offset_3sigma_tt is an own copy of the locked row offset_3sigma at tt and
 vcm = 1.65 V only, for the fault half_width_input_offset, which then reruns
 40 slice runs in place of 120 (doc/comparator.md gives the fault's margin at
-each common mode). dnl_tt is the locked dnl at tt only, for the ADC's faults
-that the next issue adds. `python3 -m lyncor.checks.own_copies
+each common mode). dnl_tt is the locked dnl at tt only, for the fault
+ladder_tap_short. The fault half_width_input_dnl names dnl itself, because
+it fails only at ff_hot (doc/adc_top.md, Faults of the top). `python3 -m lyncor.checks.own_copies
 signoff/flash_adc.toml` compares every such copy with its locked row, and
 tests/test_own_copies.py runs it in `make test`. offset_sigma_hot_low and
 offset_3sigma_hot_low are own rows of another kind. They hold the slice's
@@ -134,9 +138,13 @@ cell, for example:
     python3 -m lyncor.checks.rings build/gds/ring_double.gds --cell ring_double --expect pplus=1 --expect nwell=1
 
 With `--netlist FILE` it also counts a ring whose label names no port of the
-cell's subcircuit in FILE. The rings bench of flash_adc runs it on the top
-with the extracted netlist, for the row guard_ring, and the fault ring_gap
-must fail that row.
+cell's subcircuit in FILE. The kinds are pplus, nwell and ntap (an n+ ring
+in a solid n-well, as round a PMOS), and a ring counts as closed only
+without corner-to-corner joins and at the kit's minimum width. Each side of
+the ring's own outline must have contacts on the ring's Metal1
+(doc/analog_half.md, Guard-ring check). The rings bench of flash_adc runs it
+on the top with the extracted netlist, for the row guard_ring, and the fault
+ring_gap must fail that row.
 
 lyncor/studies/slice_kick.toml is a study configuration, run by hand and not
 by `make`, for lyncor/studies/slice_kick.py (doc/adc_top.md, Slice bench

@@ -136,6 +136,59 @@ ring_gap (tests/faults/ring_gap.patch) cuts a slot one grid step high across
 the VSSA ring's Activ on the side that faces the digital half. The check
 then finds one p+ ring fewer than expected and prints `faults = 1`.
 
+## Faults of the top
+
+Two faults plant a bug in the top's generators and rerun the ramp bench on
+the re-extracted "c" view. Each patch in tests/faults/ begins with lines
+that say it is a deliberate test bug. signoff applies it to a copy of the
+project, runs `make layouts netlists` there, and requires the named row to
+fail.
+
+| Fault | What the patch does | Row it must fail | Corners rerun |
+|---|---|---|---|
+| ladder_tap_short | a Metal1 bar joins taps 7 and 8 at the ladder's pins | dnl_tt | tt |
+| half_width_input_dnl | comparator 12's tap-side fingers (MINR) at 2 µm in place of 4 µm, in its layout and in the top's netlist | dnl | tt, ff_hot, ss_cold |
+
+### Tap short
+
+With taps 7 and 8 joined, the ladder has 15 segments of 2.0 V / 15 =
+133.3 mV. Codes 1 to 6 and 8 to 14 are then 1.067 LSB wide and code 7 keeps
+only the offset difference of comparators 7 and 8. Against their mean of
+13 × 1.067 / 14 = 0.990 LSB, each wide code reads a DNL of +0.077 and code 7
+reads -1. The ramp at tt on the patched top (`signoff sim
+signoff/flash_adc.toml ramp --corner tt --samples 0` in a copy with the
+patch applied) gave code 7 no hit and codes 2, 6 and 10 five hits each, so
+dnl_lsb = 1.0 and inl_lsb = 0.618, where the hand figure is an INL of
+6 × 0.077 - 1 = -0.54 LSB at transition 8. The fault run of `signoff run
+signoff/flash_adc.toml --only faults` failed dnl_tt with 1 LSB. The
+schematic keeps the two taps apart, and the fault run does not run lvs.
+
+### Half-width input device
+
+The comparator, its side and the row were chosen from six ramps on the
+patched top, comparator 12 with its VIN-side fingers (MINV) or its tap-side
+fingers (MINR) halved, at each corner (`signoff sim` as above, one copy of
+the project for each side). Every other code of 1 to 14 read its four hits.
+
+| Side halved in comparator 12 | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| VIN (MINV) | 0.25 (5, 3) | 0.50 (6, 2) | 0.25 (5, 3) |
+| tap (MINR) | 0.50 (2, 6) | 0.75 (1, 7) | 0.25 (3, 5) |
+
+The table gives dnl_lsb with the hits of codes 11 and 12. A halved VIN-side
+device raises transition 12 and a halved tap-side device lowers it. Each hit
+that moves from one code to the other stands for a quarter of an LSB
+(31 mV), so the tap side moved transition 12 by about 0.75 LSB at ff_hot
+and 0.5 LSB at tt, and the VIN side by 0.25 LSB to 0.5 LSB. That is less
+than the plan's probe on 15 extracted slices, which read 0.75 LSB at tt and
+1.0 LSB at ff_hot for the VIN side, and the real top does not confirm it.
+
+With 4 samples a code, a code fails at 7 hits or more, or 1 hit or fewer.
+Only the tap side at ff_hot gets there, so the entry halves MINR and names
+the locked row dnl, which the fault reruns at all three corners. The tt copy
+dnl_tt would have missed it (0.5 LSB), and no VIN-side case is caught at any
+corner.
+
 ## Views of the top
 
 The top is signed off on two views of one layout. flash_adc takes
@@ -205,7 +258,10 @@ reversals when D3 to D0 are reversed), and the stretch row monotonic prints
 it against zero. A D crossing that comes after the next rising edge is
 counted to the next conversion, so a conversion slower than a clock period
 would read fast. tests/test_ramp.py keeps that case as a listed miss
-(xfail). t_hold_ns would then read the late crossing as a short hold.
+(xfail). t_hold_ns would then read the late crossing as a short hold. On a
+ramp, a conversion one period late also looks like an offset of one step,
+so the histogram cannot see it either. The row power_code_errors of the
+power bench covers the case (section Power bench).
 
 The deck also measures t_valid of the first counted conversion that reads
 code 8 or more, with ngspice's `meas ... when v(d)=VDD/2 cross=last` on every
@@ -329,6 +385,39 @@ latches and the logic, so it is a lower bound. A halved simulated figure
 it. The rest, 69.5 µA from VDDD, is 463 fC a conversion a comparator, or
 about 140 fF switched through 3.3 V by each slice and its share of the
 logic.
+
+### Code check
+
+The power bench's VIN sits at a new code centre in every conversion, so the
+deck also checks each code. It reads D[3:0] 1 ns before the 50 % point of
+the next rising CLK edge, each bit high above VDD/2, and compares it with
+the code of the VIN sampled at the conversion's own edge. It prints a line
+for each conversion that differs and `code_errors = N`. A conversion that
+settles after the next rising edge reads the code before it and fails, the
+case that the ramp's t_valid and histogram cannot see. The own row
+power_code_errors holds code_errors at zero at the three corners. Its `at`
+names no supply, so each corner runs at its own (ss_cold at 3.0 V, where
+the comparators are slowest), while idd keeps its 3.3 V.
+
+tests/test_power.py runs the check on the stand-in. There every bit is
+replaced by an ideal delay line, and a delay of 98 ns must give no error
+while 100.5 ns, past one period, must give 15 (conversion 0 then reads the
+uncounted conversion's code 0, which is also its own). Because the read is
+1 ns before the edge, a bit that settles in the last nanosecond of the
+period fails too (99.5 ns gives 15). D1 inverted must give 16 errors and D1
+stuck low 8, and one test recomputes the expected codes in Python from the
+deck's printed lines. A missing save of VIN or of a D bit prints no figure.
+
+| Corner | Supply (V) | code_errors | idd_ua at that supply |
+|---|---|---|---|
+| tt | 3.3 | 0 | 177.9 |
+| ff_hot | 3.6 | 0 | 199.5 |
+| ss_cold | 3.0 | 0 | 159.6 |
+
+These are from `signoff sim signoff/flash_adc.toml power --corner C
+--samples 0` on the "c" view, on the working tree before the commit that
+added the check. The idd of the last column is printed only, because the
+row idd is judged at 3.3 V.
 
 ## Kickback bench
 

@@ -270,26 +270,57 @@ its guard rings:
 
     python3 -m lyncor.checks.rings build/gds/ring_double.gds --cell ring_double --expect pplus=1 --expect nwell=1
 
+Tie diffusion is Activ that no GatPoly touches. Each --expect names a kind
+and how many closed rings of it the cell must hold. Only the kinds named are
+judged.
+
+| Kind | Tie diffusion | Closed when |
+|---|---|---|
+| pplus | under pSD and out of NWell | the diffusion encloses a hole |
+| nwell | in NWell and out of pSD | the diffusion encloses a hole, and its NWell encloses a hole inside that one |
+| ntap | in NWell and out of pSD | the diffusion encloses a hole that lies wholly in NWell |
+
 | Rule | Fault |
 |---|---|
-| Tie diffusion is Activ that no GatPoly touches. A p+ ring is tie diffusion under pSD and out of NWell, an n-well ring tie diffusion in NWell and out of pSD. | |
-| A ring is closed when its diffusion encloses a hole, and for an n-well ring when its NWell also encloses a hole inside that one. | each expected ring not found closed |
-| Each closed ring has four sides, the bands between its outer edge and its hole without the corner squares. | each side with no contact that lies inside the diffusion and under Metal1 |
+| Shapes that touch only at a corner are not joined, on any layer. A ring whose arms meet at a single point is open. | |
+| A closed ring's diffusion is nowhere narrower than 0.15 µm (Act.a), and an n-well ring's NWell nowhere narrower than 0.62 µm (NW.a). A narrower neck opens the ring. | each expected ring not found closed |
+| Each edge of the hole is a side. The side's band is the ring swept outward from that edge, less the part that another side reaches first. The squares at the hole's corners belong to no side. An edge shorter than a contact (0.16 µm, Cnt.a), or shorter than the ring is deep in front of it, is a jog and no side. | each side with no contact that lies inside the diffusion and under the ring's Metal1 |
+| The ring's Metal1 is the Metal1 that carries a label standing on its diffusion. | |
 
 It prints a line for each ring and then `faults = N`, which a command bench
 named rings turns into the figure rings.faults. It exits with 1 and prints no
 count for a missing or unreadable GDS, a missing cell, or more closed rings of
 a kind than expected, and with 2 for a missing or malformed --expect. A gap
-one grid step (5 nm) wide in the Activ, the pSD or the NWell opens a ring.
-Only the rings of the kinds named with --expect are judged. A gap in the
-Metal1 alone is not a fault, because the contacts on each side still reach
-the ring.
+one grid step (5 nm) wide in the Activ, the pSD or the NWell opens a ring,
+and a neck one grid step under its minimum width does too. A single gap in
+the Metal1 is not a fault, because the ring's Metal1 stays in one piece. When
+two gaps cut a side's Metal1 off from the label, that side is a fault,
+because its contacts then reach the net only through the diffusion.
 
-tests/test_rings.py builds the three rings in a temporary GDS and checks a
-clean ring of each kind, a one-step gap in each layer, each side without
-contacts in turn, a side whose contacts lack Metal1, two faults at once, a
-ring that is not there, and a missing or garbled GDS. On the built ring cells
-and on substrate_test (two p+ rings) the check reports no fault.
+A ring with no label on its diffusion is judged against the Metal1 piece
+that covers most of its contacts, and the check prints a line saying so. The
+missing label is not a fault of its own here, because the label matters to
+the check only with --netlist, where a ring that carries no port's label is
+counted already. Taking the piece with most contacts keeps an unlabelled ring
+in a part cell judged, and still catches a side left on an island.
+
+An n+ ring in a solid NWell, the usual guard round a PMOS, is the kind ntap.
+It ties the well rather than the substrate and encloses no p-substrate, so it
+is not an n-well ring, but you would still expect a check run on a PMOS
+primitive to find it and judge its sides. It is judged only when named, and
+the PMOS guards of a larger cell then leave the counts of an existing command,
+such as the one for flash_adc, unchanged.
+
+tests/test_rings.py builds the rings in a temporary GDS. It checks a clean
+ring of each kind, a one-step gap in each layer, each side without contacts
+in turn, a side whose contacts lack Metal1, two faults at once, a ring that
+is not there, and a missing or garbled GDS. It also checks a ring with a
+corner square removed and one whose corner square overlaps both arms by one
+grid step, necks at and one step under Act.a and NW.a, a side on a
+Metal1 island with and without a strap joining it back, an L-shaped ring with
+each of its six sides bare in turn, and an n+ ring in a solid NWell. On the
+built ring cells and on substrate_test (two p+ rings) the check reports no
+fault.
 
 ## Two grounds on one substrate
 
