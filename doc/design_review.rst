@@ -111,8 +111,12 @@ Serious findings
        (+26.9 mV to +78.2 mV in the run of doc/comparator.md) fails it.
        lyncor/checks/own_copies.py compares every copy with its locked row.
      - tests/test_own_copies.py (a tighter limit, another statistic, an extra
-       common mode and a missing sample count all fail). The DNL faults are
-       pending with the ADC top.
+       common mode and a missing sample count all fail). The fault
+       half_width_input_dnl was measured on the extracted top at all three
+       corners for both sides of comparator 12 and reached 0.75 LSB only
+       with the tap side halved at ff_hot, so it names dnl, not dnl_tt.
+       ladder_tap_short names dnl_tt, where it read 1 LSB
+       (doc/adc_top.md, Faults of the top).
    * - R10
      - vin_error judged with VIN at one end of full scale, where the kick
        cannot be common mode.
@@ -304,9 +308,10 @@ Serious findings
      - power_code_errors has no vdd in its ``at`` and runs at each corner's
        own supply, which adds two power runs (about 2 CPU-minutes, in the
        CI budget).
-     - Own row power_code_errors, not written yet. It comes with the next
-       item, the ADC faults and the power bench's code check (issue 22),
-       and has no line in signoff/pending.
+     - Own row power_code_errors of signoff/flash_adc.toml, met at tt
+       (3.3 V), ff_hot (3.6 V) and ss_cold (3.0 V), and the stand-in cases
+       of tests/test_power.py, with the D bits delayed past one period
+       (fails) and just inside it (passes) (doc/adc_top.md, Power bench).
    * - R27
      - One cap of 150 CPU-minutes for every later item. Without trtol = 7
        the Room in CI item lands near 163 CPU-minutes and the faults item

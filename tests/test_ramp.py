@@ -230,7 +230,8 @@ def test_swapped_clock_edge_changes_t_valid():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a D crossing after the next rising edge is counted "
-                   "to the next conversion, so a conversion slower than a period reads fast (doc/adc_top.md)")
+                   "to the next conversion, so a conversion slower than a period reads fast; the power "
+                   "bench's row power_code_errors catches that case (doc/adc_top.md)")
 def test_crossing_after_the_next_edge_reads_slow():
     waves = clock_waves(3)
     switch(waves, "v(d3)", edge(1) + 105e-9, True)

@@ -123,14 +123,31 @@ vcm = 1.65 V only, for the fault half_width_input_offset, which then reruns
 40 slice runs in place of 120 (doc/comparator.md gives the fault's margin at
 each common mode). dnl_tt is the locked dnl at tt only, for the fault
 ladder_tap_short. The fault half_width_input_dnl names dnl itself, because
-it fails only at ff_hot (doc/adc_top.md, Faults of the top). `python3 -m lyncor.checks.own_copies
-signoff/flash_adc.toml` compares every such copy with its locked row, and
+it fails only at ff_hot (doc/adc_top.md, Faults of the top). `python3 -m
+lyncor.checks.own_copies signoff/flash_adc.toml` compares every such copy with its locked row, and
 tests/test_own_copies.py runs it in `make test`. offset_sigma_hot_low and
 offset_3sigma_hot_low are own rows of another kind. They hold the slice's
 offset at the top tap at ff, 125 °C and 3.0 V, a crossing that the
 specification's corners leave out, with the limits, samples and statistic of
 offset_sigma and offset_3sigma. Because they set a supply of their own they
 are not copies, and no fault may name them.
+
+The ADC's two DNL faults patch the top's generators and rerun the ramp on
+the re-extracted "c" view. half_width_input_dnl was chosen from six ramps
+with comparator 12's VIN-side or tap-side input fingers halved, each in a
+copy of the project with `signoff sim ... ramp --corner C --samples 0`.
+The table gives dnl_lsb at 4 samples a code, where a code fails at 0.75 LSB.
+
+| Case | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| comparator 12, VIN side (MINV) halved | 0.25 | 0.50 | 0.25 |
+| comparator 12, tap side (MINR) halved, the fault's case | 0.50 | 0.75 | 0.25 |
+| taps 7 and 8 shorted (ladder_tap_short) | 1.0 | | |
+
+In the clean-clone CI run of ef11909, ladder_tap_short failed dnl_tt with
+1 LSB in 5.0 CPU-minutes of runs, and half_width_input_dnl failed dnl with
+0.75 LSB at ff_hot in 14.5 (three ramps). No VIN-side case is caught at
+any corner.
 
 The guard-ring check reads a GDS and prints `faults = N` for the rings of one
 cell, for example:
@@ -162,64 +179,64 @@ not built yet (rows starting with unbuilt:). A row is dropped once its item
 passes.
 
 The CPU-minutes below are from `bash .ci/run` in a clean clone of commit
-3510a70 on the 8-core machine with nothing else running (2026-12-24, empty
-HOME, `cores: 8`). CI took 18.8 minutes wall and 103.7 CPU-minutes in all,
-and signoff printed 14.7 minutes wall and 99.3 CPU-minutes for flash_adc and
-1.1 minutes wall and 1.5 CPU-minutes for primitives. The split is the sum,
-over each bench's run folders, of the time from the first file being written
+ef11909 on the 8-core machine with nothing else running (2026-12-24, empty
+HOME, `cores: 8`). CI took 32.2 minutes wall and 149.6 CPU-minutes in all,
+and signoff printed 27.5 minutes wall and 144.5 CPU-minutes for flash_adc and
+1.2 minutes wall and 1.5 CPU-minutes for primitives. Each line is the sum,
+over the bench's run folders, of the time from the first file being written
 to the last, printed by `python3 -m lyncor.studies.run_minutes
-build/signoff/flash_adc-short/spec --group "hot_low=offset/.*vdd_3.0"`. The
-fault half_width_input_offset, DRC, LVS, extraction and the rebuilds are the
-remainder of signoff's total. The last column is the target of each line in
-the plan's CI budget.
+build/signoff/flash_adc-short/spec --group "hot_low=offset/.*vdd_3.0"` and,
+for the faults, by the same command on each
+build/signoff/flash_adc-short/faults/NAME/run/spec. In this run the faults
+ran beside the benches, and the run folders of flash_adc add up to 145.4
+minutes, 0.9 more than signoff's CPU total, which also holds DRC, LVS,
+extraction and the four copies' `make layouts netlists`. At times more runs
+than cores were busy, so a folder's time also counts waiting, and each line
+is an upper bound of its CPU time. DRC, LVS and extraction are not split out
+for that reason. The column 3510a70 is the run of the item before, and the
+last column the target of each line in the plan's CI budget.
 
-| Run | Runs | CPU-minutes | Target |
-|---|---|---|---|
-| ramp on "c", 3 corners and 2 samples | 5 | 23.4 | 28 |
-| power on "c", 3 corners and 2 samples | 5 | 8.3 | 10 |
-| kickback on "c", 3 corners | 3 | 4.6 | 6 |
-| decision and return_path on flash_adc_rc | 6 | 14.8 | 20 |
-| slice offset rows and the hot, low-supply rows | 400 | 21.5 | 36 |
-| slice hold and hold_mc | 43 | 9.3 | 17 |
-| back end, gates, clock and ladder benches | 52 | 12.8 | 17 |
-| fault half_width_input_offset, DRC, LVS, extraction, rings, rebuilds | | 4.6 | 8 |
-| package install, layouts, netlists, unit tests and primitives | | 4.4 | 8 |
-| whole CI | | 103.7 | 150 |
+| Run | Runs | CPU-minutes | 3510a70 | Target |
+|---|---|---|---|---|
+| ramp on "c", 3 corners and 2 samples | 5 | 28.7 | 23.4 | 28 |
+| power on "c", 3 corners and 2 samples at 3.3 V, and tt, ff_hot and ss_cold at their own supplies for power_code_errors | 8 | 15.9 | 8.3 (5 runs) | 12 |
+| kickback on "c", 3 corners | 3 | 5.5 | 4.6 | 6 |
+| decision and return_path on flash_adc_rc | 6 | 19.5 | 14.8 | 20 |
+| slice offset rows and the hot, low-supply rows | 400 | 26.5 | 21.5 | 36 |
+| slice hold and hold_mc | 43 | 11.7 | 9.3 | 17 |
+| back end, gates, clock and ladder benches | 52 | 16.0 | 12.8 | 17 |
+| fault half_width_input_dnl (ramp at 3 corners) | 3 | 14.5 | | 14 for both DNL faults |
+| fault ladder_tap_short (ramp at tt) | 1 | 5.0 | | |
+| faults half_width_input_offset and ring_gap, and the rings bench | 46 | 2.1 | 4.6 with DRC, LVS, extraction and rebuilds | 8 |
+| package install, layouts, netlists, unit tests and primitives | | 5.1 | 4.4 | 8 |
+| whole CI | | 149.6 | 103.7 | 166 |
 
-CI is inside the 150 CPU-minutes that the plan sets after this work, and
-every line is inside its target. A second clean-clone run on the idle
-machine, of 9e076a2 (notes and signoff/pending changed after 3510a70), took
-22.1 minutes wall and 117.9 CPU-minutes, 14 % more for the same product.
-The ramp (26.7), decision (18.5), back-end (15.0) and offset (21.5) lines
-grew by 12 % to 25 %, while hold stayed at 9.2, so two runs of the same
-product on this machine can differ that much. Three changes cut it, and no row, fault,
-corner or sample count was dropped:
+CI is inside the 166 CPU-minutes that the plan sets after the ADC faults
+and the power bench's code check. Three lines are past their own targets.
+The DNL faults take 19.5 against 14, because half_width_input_dnl fails
+only at ff_hot and so reruns dnl at all three corners (doc/adc_top.md,
+Faults of the top), where the target counted one ramp at tt for each fault.
+power takes 15.9 against 12 in 8 runs. signoff runs the tt point twice,
+once for idd at vdd = 3.3 and once for power_code_errors, whose `at` names
+no supply, although both are at 3.3 V. Every power run now also saves
+VIN and the four D bits, whose cost was not measured apart. The ramp takes 28.7 against 28. Every bench line
+whose deck and cell did not change grew by 20 % (kickback) to 32 %
+(decision) against 3510a70, more than the 14 % by which a second run of
+3510a70's product differed (below). The faults ran beside the benches in
+this run, which is the likely cause, but it was not measured apart.
 
-- The tap capacitors are drawn with 4.2 µm and 2.1 µm channels, 103 devices
-  in place of 349 (doc/analog_half.md, Tap capacitors). The power deck at
-  tt ran 16 % faster on the new top than on the top of 98277d9, side by
-  side on one core.
-- The fault half_width_input_offset names a copy of offset_3sigma at tt and
-  1.65 V, so it reruns 40 slice runs in place of 120.
-- trtol became the [vars] entry trtol. It stays 1, because trtol = 3 and 7
-  stopped with "timestep too small" in a count over about 1,000 edges a
-  corner (doc/adc_top.md, Stops of the conversion benches). That change
-  saves nothing in CI.
-
-The clean-clone run of 98277d9 took 183.8 CPU-minutes, and the fall to
-103.7 is larger than these changes explain. The benches that did not change
-took less time too (offset 19.2 CPU-minutes against 33.3, hold 9.3 against
-16.8, back end 12.1 against 16.6), so part of the difference lies in the
-load on the machine during the older run, which was not measured.
+The clean-clone run of 98277d9, before the tap capacitors were redrawn
+(doc/analog_half.md, Tap capacitors), took 183.8 CPU-minutes, and that of
+3510a70 103.7. A second clean-clone run on the idle machine, of 9e076a2
+(notes and signoff/pending changed after 3510a70), took 22.1 minutes wall and
+117.9 CPU-minutes, 14 % more for the same product, so two runs of the same
+product on this machine can differ that much.
 
 Parallel runs cost more CPU time than one run alone, because they share the
-memory system. The tt ramp deck of this CI run (64 conversions on the "c"
-view), run with ngspice alone on the idle machine, took 298.7 CPU-seconds,
-and eight copies of it run together took 332.3 to 341.0, 335.3 on average,
-12 % more. So about 11 of CI's 103.7 CPU-minutes are contention, if the
-other benches share the machine as the ramp does. The note of cbcbc0e gave
-1.5 times for the same comparison, but that run's figure alone came from
-`signoff sim`, which also extracts the top.
+memory system. The tt ramp deck of the run of 3510a70 (64 conversions on
+the "c" view), run with ngspice alone on the idle machine, took 298.7
+CPU-seconds, and eight copies of it run together took 332.3 to 341.0, 335.3
+on average, 12 % more.
 
 Pinned to 2 cores (`taskset -c 0,1`, clean clone of 01d938e, which differs
 from 3510a70 only in notes, studies and their tests, empty HOME) CI took

@@ -189,6 +189,22 @@ the locked row dnl, which the fault reruns at all three corners. The tt copy
 dnl_tt would have missed it (0.5 LSB), and no VIN-side case is caught at any
 corner.
 
+### Fault runs
+
+In the clean-clone CI run of ef11909 every fault failed its row.
+
+| Fault | Row | Figure | CPU-minutes of its runs |
+|---|---|---|---|
+| ladder_tap_short | dnl_tt | 1 LSB at tt | 5.0 (one ramp) |
+| half_width_input_dnl | dnl | 0.75 LSB at ff_hot, 0.25 to 0.75 LSB over the three corners | 14.5 (three ramps) |
+| half_width_input_offset | offset_3sigma_tt | 52.6 mV | 2.0 (40 slice runs) |
+| ring_gap | guard_ring | 1 at every corner | less than 0.1 |
+
+The CPU-minutes are the time from the first file to the last of each run
+folder, summed, as in the README's table. Each fault also runs `make
+layouts netlists` in its copy of the project before its runs, which that
+sum leaves out.
+
 ## Views of the top
 
 The top is signed off on two views of one layout. flash_adc takes
@@ -414,10 +430,11 @@ deck's printed lines. A missing save of VIN or of a D bit prints no figure.
 | ff_hot | 3.6 | 0 | 199.5 |
 | ss_cold | 3.0 | 0 | 159.6 |
 
-These are from `signoff sim signoff/flash_adc.toml power --corner C
---samples 0` on the "c" view, on the working tree before the commit that
-added the check. The idd of the last column is printed only, because the
-row idd is judged at 3.3 V.
+These are from the clean-clone CI run of ef11909 on the "c" view, and
+`signoff sim signoff/flash_adc.toml power --corner C --samples 0` on the
+working tree before that commit gave the same figures. The runs at 3.3 V
+for idd and idd_mc also read no code error. The idd of the last column is
+printed only, because the row idd is judged at 3.3 V.
 
 ## Kickback bench
 
