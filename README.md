@@ -238,12 +238,12 @@ the "c" view), run with ngspice alone on the idle machine, took 298.7
 CPU-seconds, and eight copies of it run together took 332.3 to 341.0, 335.3
 on average, 12 % more.
 
-Pinned to 2 cores (`taskset -c 0,1`, clean clone of 01d938e, which differs
-from 3510a70 only in notes, studies and their tests, empty HOME) CI took
-60.6 minutes wall and 110.6 CPU-minutes, with 1.8 cores busy. The other six
-cores ran the stop count at the same time. That is just over the
-specification's 60 minutes, so signoff/pending keeps the row
-ci:two_core_minutes.
+Pinned to 2 cores (`taskset -c 0,1`, clean clone of ef11909, empty HOME,
+the other six cores idle) CI took 73.9 minutes wall and 131.1 CPU-minutes,
+with 1.8 cores busy, 12 % fewer CPU-minutes than the 8-core run of the same
+commit. That is over the specification's 60 minutes, so signoff/pending
+keeps the row ci:two_core_minutes. The run of 01d938e before this item took
+60.6 minutes and 110.6 CPU-minutes pinned the same way.
 
 ## Repository
 

@@ -168,7 +168,11 @@ schematic keeps the two taps apart, and the fault run does not run lvs.
 The comparator, its side and the row were chosen from six ramps on the
 patched top, comparator 12 with its VIN-side fingers (MINV) or its tap-side
 fingers (MINR) halved, at each corner (`signoff sim` as above, one copy of
-the project for each side). Every other code of 1 to 14 read its four hits.
+the project for each side). The VIN-side copy was the fault's patch with
+`-rd half=vin` in the Makefile's rule for adc_slice_half and MINV in place
+of MINR halved in the slice's template, which is why the patched
+adc_slice.py still takes half=vin. Every other code of 1 to 14 read its four
+hits.
 
 | Side halved in comparator 12 | tt | ff_hot | ss_cold |
 |---|---|---|---|
