@@ -193,33 +193,41 @@ minutes, 0.9 more than signoff's CPU total, which also holds DRC, LVS,
 extraction and the four copies' `make layouts netlists`. At times more runs
 than cores were busy, so a folder's time also counts waiting, and each line
 is an upper bound of its CPU time. DRC, LVS and extraction are not split out
-for that reason. The column 3510a70 is the run of the item before, and the
-last column the target of each line in the plan's CI budget.
+for that reason. The column dcab427 is a second clean-clone run on the idle
+machine of the same product (dcab427 changed only notes and
+signoff/pending after ef11909). It took 36.3 minutes wall and 163.0
+CPU-minutes, 9 % more than the first and 3.0 under the cap, with 157.6 for
+flash_adc and 1.8 for primitives, and its run folders of flash_adc add up
+to 155.1. The column 3510a70 is the run of the item
+before, and the last column the target of each line in the plan's CI
+budget.
 
-| Run | Runs | CPU-minutes | 3510a70 | Target |
-|---|---|---|---|---|
-| ramp on "c", 3 corners and 2 samples | 5 | 28.7 | 23.4 | 28 |
-| power on "c", 3 corners and 2 samples at 3.3 V, and tt, ff_hot and ss_cold at their own supplies for power_code_errors | 8 | 15.9 | 8.3 (5 runs) | 12 |
-| kickback on "c", 3 corners | 3 | 5.5 | 4.6 | 6 |
-| decision and return_path on flash_adc_rc | 6 | 19.5 | 14.8 | 20 |
-| slice offset rows and the hot, low-supply rows | 400 | 26.5 | 21.5 | 36 |
-| slice hold and hold_mc | 43 | 11.7 | 9.3 | 17 |
-| back end, gates, clock and ladder benches | 52 | 16.0 | 12.8 | 17 |
-| fault half_width_input_dnl (ramp at 3 corners) | 3 | 14.5 | | 14 for both DNL faults |
-| fault ladder_tap_short (ramp at tt) | 1 | 5.0 | | |
-| faults half_width_input_offset and ring_gap, and the rings bench | 46 | 2.1 | 4.6 with DRC, LVS, extraction and rebuilds | 8 |
-| package install, layouts, netlists, unit tests and primitives | | 5.1 | 4.4 | 8 |
-| whole CI | | 149.6 | 103.7 | 166 |
+| Run | Runs | CPU-minutes | dcab427 | 3510a70 | Target |
+|---|---|---|---|---|---|
+| ramp on "c", 3 corners and 2 samples | 5 | 28.7 | 30.0 | 23.4 | 28 |
+| power on "c", 3 corners and 2 samples at 3.3 V, and tt, ff_hot and ss_cold at their own supplies for power_code_errors | 8 | 15.9 | 16.9 | 8.3 (5 runs) | 12 |
+| kickback on "c", 3 corners | 3 | 5.5 | 5.9 | 4.6 | 6 |
+| decision and return_path on flash_adc_rc | 6 | 19.5 | 21.3 | 14.8 | 20 |
+| slice offset rows and the hot, low-supply rows | 400 | 26.5 | 26.4 | 21.5 | 36 |
+| slice hold and hold_mc | 43 | 11.7 | 10.9 | 9.3 | 17 |
+| back end, gates, clock and ladder benches | 52 | 16.0 | 16.8 | 12.8 | 17 |
+| fault half_width_input_dnl (ramp at 3 corners) | 3 | 14.5 | 18.2 | | 14 for both DNL faults |
+| fault ladder_tap_short (ramp at tt) | 1 | 5.0 | 6.3 | | |
+| faults half_width_input_offset and ring_gap, and the rings bench | 46 | 2.1 | 2.5 | 4.6 with DRC, LVS, extraction and rebuilds | 8 |
+| package install, layouts, netlists, unit tests and primitives | | 5.1 | 5.4 | 4.4 | 8 |
+| whole CI | | 149.6 | 163.0 | 103.7 | 166 |
 
 CI is inside the 166 CPU-minutes that the plan sets after the ADC faults
-and the power bench's code check. Three lines are past their own targets.
-The DNL faults take 19.5 against 14, because half_width_input_dnl fails
+and the power bench's code check in both runs, by 16.4 and 3.0 minutes.
+Three lines are past their own targets in both runs, and decision and
+return_path (21.3 against 20) in the second.
+The DNL faults take 19.5 and 24.5 against 14, because half_width_input_dnl fails
 only at ff_hot and so reruns dnl at all three corners (doc/adc_top.md,
 Faults of the top), where the target counted one ramp at tt for each fault.
-power takes 15.9 against 12 in 8 runs. signoff runs the tt point twice,
+power takes 15.9 and 16.9 against 12 in 8 runs. signoff runs the tt point twice,
 once for idd at vdd = 3.3 and once for power_code_errors, whose `at` names
 no supply, although both are at 3.3 V. Every power run now also saves
-VIN and the four D bits, whose cost was not measured apart. The ramp takes 28.7 against 28. Every bench line
+VIN and the four D bits, whose cost was not measured apart. The ramp takes 28.7 and 30.0 against 28. Every bench line
 whose deck and cell did not change grew by 20 % (kickback) to 32 %
 (decision) against 3510a70, more than the 14 % by which a second run of
 3510a70's product differed (below). The faults ran beside the benches in

@@ -205,7 +205,9 @@ In the clean-clone CI run of ef11909 every fault failed its row.
 | ring_gap | guard_ring | 1 at every corner | less than 0.1 |
 
 The CPU-minutes are the time from the first file to the last of each run
-folder, summed, as in the README's table. Each fault also runs `make
+folder, summed, as in the README's table. A second clean-clone run of the
+same product (dcab427) gave 6.3, 18.2, 2.4 and less than 0.1, with the same
+figures failed. Each fault also runs `make
 layouts netlists` in its copy of the project before its runs, which that
 sum leaves out.
 
